@@ -87,12 +87,15 @@ CLT32  t32  0 12f
 * offset of one replica of its edge sense, not its own.
 
 * Leaf clock with two edges: 0.1 ns sets each replica to its old D value,
-* 0.7 ns is the trial.
+* 0.7 ns is the trial. Three idle leaves load the root as in the TDC.
 VRCK   rck_src 0 pwl(0 0 0.1n 0 0.15n {vdd} 0.4n {vdd} 0.45n 0
 +                    0.7n 0 0.75n {vdd} 1.2n {vdd} 1.25n 0)
 RRCK   rck_src rck_in 50
-XRROOT rck_in 0 0 vdd vdd rckb sky130_fd_sc_hd__inv_2
-XRLEAF rckb   0 0 vdd vdd rck  sky130_fd_sc_hd__inv_2
+XRROOT rck_in 0 0 vdd vdd rckb  sky130_fd_sc_hd__inv_4
+XRLEAF rckb   0 0 vdd vdd rck   sky130_fd_sc_hd__inv_4
+XRDUM1 rckb   0 0 vdd vdd rckd1 sky130_fd_sc_hd__inv_4
+XRDUM2 rckb   0 0 vdd vdd rckd2 sky130_fd_sc_hd__inv_4
+XRDUM3 rckb   0 0 vdd vdd rckd3 sky130_fd_sc_hd__inv_4
 CWRB   rckb 0 8f                $ 40 um, as the root net
 CWRCK  rck  0 14f               $ 70 um, as a row of eight flops
 
@@ -228,6 +231,7 @@ foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 2
 end
 meas tran launch_after find v(xdut.launch) at=8.5n
 meas tran sample_after find v(xdut.sample) at=8.5n
+print vhalf
 
 * ---- replica flop search ----
 * Fixed count bisection on each replica's D source delay: lo captures the new
@@ -247,7 +251,7 @@ repeat 11
     let delay = (lo_$n + hi_$n)/2
     alter vd$n pulse = [ 0 $&vsup $&delay 50p 50p 5n 20n ]
   end
-  tran 2p 1.3n 0 10p
+  tran 2p 1.6n 0 10p
   let last = length(time) - 1
   foreach n r1 r2 r3 r4
     let level = v(q$n)[last]
@@ -277,7 +281,7 @@ foreach n r1 r2 r3 r4 f1 f2 f3 f4
   let delay = (lo_$n + hi_$n)/2
   alter vd$n pulse = [ 0 $&vsup $&delay 50p 50p 5n 20n ]
 end
-tran 2p 1.3n 0 10p
+tran 2p 1.6n 0 10p
 meas tran rep_clk when v(rck)=vhalf rise=2
 foreach n r1 r2 r3 r4
   meas tran rep_d$n when v(d$n)=vhalf rise=1

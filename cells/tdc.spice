@@ -93,13 +93,15 @@ XDUM  TAP32 DUMMY VNB CKV  VDD VSS tdc_stage_n
 * ---- sample clock ----------------------------------------------------------
 
 * One shot: LAUNCHB is low only while the latch is set, so the NOR rises
-* when PWM falls and drops when CKV resets the latch.
+* when PWM falls and drops when CKV resets the latch. The leaves are inv_4
+* rather than inv_2 because inv_2 leaves showed up to 7 ps of skew under
+* mismatch.
 XSGATE  LAUNCHB PWM VSS VSS VDD VDD SAMPLE sky130_fd_sc_hd__nor2_1
-XCROOT  SAMPLE      VSS VSS VDD VDD SAMPLEB sky130_fd_sc_hd__inv_2
-XCLEAF1 SAMPLEB     VSS VSS VDD VDD CK1 sky130_fd_sc_hd__inv_2
-XCLEAF2 SAMPLEB     VSS VSS VDD VDD CK2 sky130_fd_sc_hd__inv_2
-XCLEAF3 SAMPLEB     VSS VSS VDD VDD CK3 sky130_fd_sc_hd__inv_2
-XCLEAF4 SAMPLEB     VSS VSS VDD VDD CK4 sky130_fd_sc_hd__inv_2
+XCROOT  SAMPLE      VSS VSS VDD VDD SAMPLEB sky130_fd_sc_hd__inv_4
+XCLEAF1 SAMPLEB     VSS VSS VDD VDD CK1 sky130_fd_sc_hd__inv_4
+XCLEAF2 SAMPLEB     VSS VSS VDD VDD CK2 sky130_fd_sc_hd__inv_4
+XCLEAF3 SAMPLEB     VSS VSS VDD VDD CK3 sky130_fd_sc_hd__inv_4
+XCLEAF4 SAMPLEB     VSS VSS VDD VDD CK4 sky130_fd_sc_hd__inv_4
 
 * ---- sampling flops --------------------------------------------------------
 

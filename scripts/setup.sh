@@ -1,0 +1,27 @@
+#!/usr/bin/env bash
+# ============================================================================
+# setup.sh    installs what the benches and tests use
+# ============================================================================
+set -euo pipefail
+
+# ---- machine tools -----------------------------------------------------------
+# ngspice 45 with its Icarus bridge, Icarus 13 and signoff come with the
+# machine; Debian's own ngspice and iverilog are too old for d_cosim.
+missing=()
+for tool in ngspice iverilog vvp signoff make; do
+  command -v "$tool" >/dev/null || missing+=("$tool")
+done
+if [ ${#missing[@]} -gt 0 ]; then
+  echo "setup: missing tools: ${missing[*]}" >&2
+  exit 1
+fi
+if ! iverilog -V 2>&1 | head -1 | grep -q "version 1[3-9]"; then
+  echo "setup: Icarus Verilog 13 or newer is needed by ngspice's ivlng bridge" >&2
+  exit 1
+fi
+[ -n "${PDK_ROOT:-}" ] && [ -d "$PDK_ROOT/sky130A" ] || { echo "setup: PDK_ROOT does not hold sky130A" >&2; exit 1; }
+
+# ---- Python packages -------------------------------------------------------------
+if ! python3 -c "import numpy, pytest, matplotlib" 2>/dev/null; then
+  python3 -m pip install --quiet --disable-pip-version-check numpy pytest matplotlib
+fi
