@@ -9,19 +9,20 @@
 .csparam vsup  = {vdd}
 .csparam vhalf = {vdd/2}
 
-* ---- supplies and bias -------------------------------------------------------
+* ---- supplies and bias -----------------------------------------------------
 
 VDD   vdd 0 {vdd}
 
-* VNB and VPB as divider taps: about 20 kohm source with a MIM at the pin
-VNBS  vnb_src 0 0.95
-RNB   vnb_src vnb 20k
-XCNB  vnb 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-VPBS  vpb_src 0 0.70
-RPB   vpb_src vpb 20k
-XCPB  vpb 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* VNB and VPB from the converter's own divider, VREF at 1.75 V
+VREFS vref_src 0 1.75
+RREF  vref_src vref 100
+VSNS  vsns_src 0 1.75
+RSNS  vsns_src vsense 1
+RCAL  0 cal 1k
+RCALB vdd calb 1k
+XDIV  vsense vref cal calb vns vps vnb vpb vdd 0 divider
 
-* ---- conversion clock and pulse ----------------------------------------------
+* ---- conversion clock and pulse --------------------------------------------
 
 * PWM is 1.4 ns wide, so the sample lands inside the sampled line at every
 * corner. The second PWM pulse after CKV falls must leave the latch reset.
@@ -35,14 +36,14 @@ VPWM  pwm_src 0 pwl(0 0 1.2n 0 1.25n {vdd} 2.6n {vdd} 2.65n 0
 RPWM  pwm_src pwm_in 50
 XPWM  pwm_in 0 0 vdd vdd pwm sky130_fd_sc_hd__buf_2
 
-* ---- device under test -------------------------------------------------------
+* ---- device under test -----------------------------------------------------
 
 XDUT  pwm ckv ckvb vnb vpb
 +     t32 t31 t30 t29 t28 t27 t26 t25 t24 t23 t22 t21 t20 t19 t18 t17
 +     t16 t15 t14 t13 t12 t11 t10 t9  t8  t7  t6  t5  t4  t3  t2  t1
 +     vdd 0 tdc
 
-* ---- thermometer loads -------------------------------------------------------
+* ---- thermometer loads -----------------------------------------------------
 
 * Code register input of the logic with 50 um of route
 CLT1   t1   0 12f
@@ -78,7 +79,7 @@ CLT30  t30  0 12f
 CLT31  t31  0 12f
 CLT32  t32  0 12f
 
-* ---- replica flops -----------------------------------------------------------
+* ---- replica flops ---------------------------------------------------------
 
 * The code widths need each flop's decision offset for its data edge. The
 * offsets of the 32 flops are not searched. Eight replica flops on a copy of
@@ -195,12 +196,12 @@ CLQF2  qf2 0 12f
 CLQF3  qf3 0 12f
 CLQF4  qf4 0 12f
 
-* ---- analysis ----------------------------------------------------------------
+* ---- analysis --------------------------------------------------------------
 
 .control
 set num_threads=1
 
-* ---- launched step ----
+* ---- launched step ---------------------------------------------------------
 tran 2p 8.6n 0 10p
 
 foreach k 1 3 5 7 9 11 13 15 17 19 21 23 25 27 29 31
@@ -233,7 +234,7 @@ meas tran launch_after find v(xdut.launch) at=8.5n
 meas tran sample_after find v(xdut.sample) at=8.5n
 print vhalf
 
-* ---- replica flop search ----
+* ---- replica flop search ---------------------------------------------------
 * Fixed count bisection on each replica's D source delay: lo captures the new
 * D value and hi misses it. CKV stays low, so the TDC idles.
 alter @vck[pulse] = [ 0 0 0.2n 50p 50p 7.15n 20n ]
@@ -276,7 +277,7 @@ repeat 11
   destroy all
 end
 
-* ---- replica offsets ----
+* ---- replica offsets -------------------------------------------------------
 foreach n r1 r2 r3 r4 f1 f2 f3 f4
   let delay = (lo_$n + hi_$n)/2
   alter vd$n pulse = [ 0 $&vsup $&delay 50p 50p 5n 20n ]

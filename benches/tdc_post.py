@@ -46,10 +46,10 @@ def main():
 
         results = [
             ("lsb_ps",               tdc_codes.lsb(widths) * 1e12),
-            ("dnl_lsb",              tdc_codes.dnl_lsb(widths)),
-            ("missing_codes",        tdc_codes.missing_codes(widths)),
-            ("dnl_count_lsb",        tdc_codes.dnl_lsb(count_widths)),
-            ("missing_codes_count",  tdc_codes.missing_codes(count_widths)),
+            ("dnl_lsb",              tdc_codes.dnl_lsb(count_widths)),
+            ("missing_codes",        tdc_codes.missing_codes(count_widths)),
+            ("dnl_order_lsb",        tdc_codes.dnl_lsb(widths)),
+            ("missing_codes_order",  tdc_codes.missing_codes(widths)),
             ("dnl_line_lsb",         tdc_codes.dnl_lsb(line_widths)),
             ("missing_codes_line",   tdc_codes.missing_codes(line_widths)),
             ("flop_setup_rise_ps",   float(rise.mean()) * 1e12),

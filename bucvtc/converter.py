@@ -13,7 +13,15 @@ FIRST  = 1e-9       # s, first rising clock edge
 READ   = 5e-9       # s after the next edge, when CODE is read
 KIT_CELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"),
                          "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
-TRIM_RESET = 32     # reset value of the trim register, rtl/bucvtc_control.sv
+
+
+def trim_reset():
+    """The trim register's reset value, as the logic declares it."""
+    text = (ROOT / "rtl/bucvtc_control.sv").read_text()
+    match = re.search(r"TRIM_RESET\s*=\s*6'd(\d+)", text)
+    if not match:
+        raise SystemExit("no decimal TRIM_RESET default in rtl/bucvtc_control.sv")
+    return int(match.group(1))
 
 
 def edge(conversion):
@@ -29,13 +37,14 @@ def signoff_inputs():
     return {name: os.environ[name] for name in names}
 
 
-def logic_image(folder, trim_reset=TRIM_RESET):
+def logic_image(folder, trim=None):
     """Compile bucvtc_control with a trim reset value into the run folder."""
+    trim = trim_reset() if trim is None else trim
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    image = folder / f"control_trim{trim_reset}.vvp"
+    image = folder / f"control_trim{trim}.vvp"
     if not image.exists():
-        subprocess.run(["iverilog", "-g2012", f"-Pbucvtc_control.TRIM_RESET={trim_reset}", "-o", str(image),
+        subprocess.run(["iverilog", "-g2012", f"-Pbucvtc_control.TRIM_RESET={trim}", "-o", str(image),
                         str(ROOT / "rtl/bucvtc_control.sv")], check=True, capture_output=True, text=True)
     return image
 

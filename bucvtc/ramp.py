@@ -94,7 +94,7 @@ def main():
         "missing_codes":  measure.missing_codes(rails, codes),
         "endpoint_lsb":   measure.endpoint_lsb(levels),
         "max_error_lsb":  measure.max_error_lsb(rails, codes),
-        "trim_word":      converter.TRIM_RESET,
+        "trim_word":      converter.trim_reset(),
         "code_175_trim0": trim_codes[0],
         "code_175_trim63": trim_codes[1],
         "margin_sample_ckv_ns": (margins["m_ckvfall"] - margins["m_sample"]) * 1e9,

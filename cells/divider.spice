@@ -69,7 +69,7 @@ XCM  VN     VP    sky130_fd_pr__cap_mim_m3_1 w=23.0 l=23.0   $ C_mid 1.06 pF
 XCB  VP     VSS   sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8   $ C_bot 0.50 pF
 
 * ---- reference string ------------------------------------------------------
-* VPB 15/50 (0.525 V), VPR 18/50, VNB 27/50 (0.945 V), VNR 35/50 of VREF.
+* VPB 12/50 (0.42 V), VPR 18/50, VNB 30/50 (1.05 V), VNR 35/50 of VREF.
 * VPB sits low because pfet |Vt| reaches 0.69 V at ss_cold.
 XRF1     r1     VSS    VSS sky130_fd_pr__res_high_po w=0.35 l=1.65
 XRF2     r2     r1     VSS sky130_fd_pr__res_high_po w=0.35 l=1.65
@@ -82,11 +82,11 @@ XRF8     r8     r7     VSS sky130_fd_pr__res_high_po w=0.35 l=1.65
 XRF9     r9     r8     VSS sky130_fd_pr__res_high_po w=0.35 l=1.65
 XRF10    r10    r9     VSS sky130_fd_pr__res_high_po w=0.35 l=1.65
 XRF11    r11    r10    VSS sky130_fd_pr__res_high_po w=0.35 l=1.65
-XRF12    r12    r11    VSS sky130_fd_pr__res_high_po w=0.35 l=1.65
-XRF13    r13    r12    VSS sky130_fd_pr__res_high_po w=0.35 l=1.65
+XRF12    VPB    r11    VSS sky130_fd_pr__res_high_po w=0.35 l=1.65
+XRF13    r13    VPB    VSS sky130_fd_pr__res_high_po w=0.35 l=1.65
 XRF14    r14    r13    VSS sky130_fd_pr__res_high_po w=0.35 l=1.65
-XRF15    VPB    r14    VSS sky130_fd_pr__res_high_po w=0.35 l=1.65
-XRF16    r16    VPB    VSS sky130_fd_pr__res_high_po w=0.35 l=1.65
+XRF15    r15    r14    VSS sky130_fd_pr__res_high_po w=0.35 l=1.65
+XRF16    r16    r15    VSS sky130_fd_pr__res_high_po w=0.35 l=1.65
 XRF17    r17    r16    VSS sky130_fd_pr__res_high_po w=0.35 l=1.65
 XRF18    VPR    r17    VSS sky130_fd_pr__res_high_po w=0.35 l=1.65
 XRF19    r19    VPR    VSS sky130_fd_pr__res_high_po w=0.35 l=1.65
@@ -97,11 +97,11 @@ XRF23    r23    r22    VSS sky130_fd_pr__res_high_po w=0.35 l=1.65
 XRF24    r24    r23    VSS sky130_fd_pr__res_high_po w=0.35 l=1.65
 XRF25    r25    r24    VSS sky130_fd_pr__res_high_po w=0.35 l=1.65
 XRF26    r26    r25    VSS sky130_fd_pr__res_high_po w=0.35 l=1.65
-XRF27    VNB    r26    VSS sky130_fd_pr__res_high_po w=0.35 l=1.65
-XRF28    r28    VNB    VSS sky130_fd_pr__res_high_po w=0.35 l=1.65
+XRF27    r27    r26    VSS sky130_fd_pr__res_high_po w=0.35 l=1.65
+XRF28    r28    r27    VSS sky130_fd_pr__res_high_po w=0.35 l=1.65
 XRF29    r29    r28    VSS sky130_fd_pr__res_high_po w=0.35 l=1.65
-XRF30    r30    r29    VSS sky130_fd_pr__res_high_po w=0.35 l=1.65
-XRF31    r31    r30    VSS sky130_fd_pr__res_high_po w=0.35 l=1.65
+XRF30    VNB    r29    VSS sky130_fd_pr__res_high_po w=0.35 l=1.65
+XRF31    r31    VNB    VSS sky130_fd_pr__res_high_po w=0.35 l=1.65
 XRF32    r32    r31    VSS sky130_fd_pr__res_high_po w=0.35 l=1.65
 XRF33    r33    r32    VSS sky130_fd_pr__res_high_po w=0.35 l=1.65
 XRF34    r34    r33    VSS sky130_fd_pr__res_high_po w=0.35 l=1.65

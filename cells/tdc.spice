@@ -25,7 +25,7 @@ XN   OUT IN  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.
 XR   OUT CKVB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ reset
 .ends tdc_stage_p
 
-* ---- delay-line TDC ----------------------------------------------------------
+* ---- delay-line TDC --------------------------------------------------------
 
 .subckt tdc PWM CKV CKVB VNB VPB
 + T32 T31 T30 T29 T28 T27 T26 T25 T24 T23 T22 T21 T20 T19 T18 T17
@@ -34,12 +34,12 @@ XR   OUT CKVB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 
 * ---- launch latch ----------------------------------------------------------
 
-* Reset-dominant: CKVB low holds LAUNCH at 0 and the CKV input of the AOI
+* Reset-dominant: CKVB high holds LAUNCH at 0 and the CKV input of the AOI
 * blocks PWM, so the second XNOR pulse after CKV falls never sets it.
 XLSET   PWM CKV LAUNCH VSS VSS VDD VDD LAUNCHB sky130_fd_sc_hd__a21oi_1
 XLHOLD  CKVB LAUNCHB   VSS VSS VDD VDD LAUNCH  sky130_fd_sc_hd__nor2_1
 
-* ---- unsampled stages (N = 8) -------------------------------------------------
+* ---- unsampled stages (N = 12) ---------------------------------------------
 
 * N must stay even so that tap 1 is the output of a stage_n. Add or remove
 * stages in n/p pairs and keep TAP0 as the last output.
@@ -50,7 +50,11 @@ XU4  U3     U4   VPB CKVB VDD VSS tdc_stage_p
 XU5  U4     U5   VNB CKV  VDD VSS tdc_stage_n
 XU6  U5     U6   VPB CKVB VDD VSS tdc_stage_p
 XU7  U6     U7   VNB CKV  VDD VSS tdc_stage_n
-XU8  U7     TAP0 VPB CKVB VDD VSS tdc_stage_p
+XU8  U7     U8   VPB CKVB VDD VSS tdc_stage_p
+XU9  U8     U9   VNB CKV  VDD VSS tdc_stage_n
+XU10 U9     U10  VPB CKVB VDD VSS tdc_stage_p
+XU11 U10    U11  VNB CKV  VDD VSS tdc_stage_n
+XU12 U11    TAP0 VPB CKVB VDD VSS tdc_stage_p
 
 * ---- sampled stages --------------------------------------------------------
 
@@ -105,6 +109,7 @@ XCLEAF4 SAMPLEB     VSS VSS VDD VDD CK4 sky130_fd_sc_hd__inv_4
 
 * ---- sampling flops --------------------------------------------------------
 
+* The kit well pins VNB and VPB go to VSS and VDD, not to the bias ports.
 XF1   CK1 TAP1  VSS VSS VDD VDD T1  sky130_fd_sc_hd__dfxtp_1
 XF2   CK1 TAP2  VSS VSS VDD VDD T2  sky130_fd_sc_hd__dfxtp_1
 XF3   CK1 TAP3  VSS VSS VDD VDD T3  sky130_fd_sc_hd__dfxtp_1
@@ -138,7 +143,7 @@ XF30  CK4 TAP30 VSS VSS VDD VDD T30 sky130_fd_sc_hd__dfxtp_1
 XF31  CK4 TAP31 VSS VSS VDD VDD T31 sky130_fd_sc_hd__dfxtp_1
 XF32  CK4 TAP32 VSS VSS VDD VDD T32 sky130_fd_sc_hd__dfxtp_1
 
-* ---- wire estimates ----------------------------------------------------------
+* ---- wire estimates --------------------------------------------------------
 
 * Wire capacitance at 0.2 fF/um over the route length noted on each line.
 * The flops sit in four rows of eight, each row with its own clock leaf.
@@ -163,6 +168,10 @@ CWU4     U4      VSS 2f
 CWU5     U5      VSS 2f
 CWU6     U6      VSS 2f
 CWU7     U7      VSS 2f
+CWU8     U8      VSS 2f
+CWU9     U9      VSS 2f
+CWU10    U10     VSS 2f
+CWU11    U11     VSS 2f
 CWTAP0   TAP0    VSS 2f
 CWTAP1   TAP1    VSS 2f      $ 10 um each, stage to next stage and flop D
 CWTAP2   TAP2    VSS 2f
