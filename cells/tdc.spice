@@ -12,7 +12,7 @@
 XP   OUT IN  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42    $ unstarved, holds the idle level
 XN1  OUT IN  MID VSS sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ switch, area sets its Vt spread against the input slope
 XN2  MID VNB VSS VSS sky130_fd_pr__nfet_01v8 w=4.5  l=0.5  ad=1.31 as=1.31 pd=9.58 ps=9.58    $ starving, long L for matching
-XR   OUT CKV VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26    $ reset, outdrives the starved pull-down
+XR   OUT CKV VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ reset, outdrives the starved pull-down at VNB 1.05 V
 .ends tdc_stage_n
 
 * The starving PMOS is kept at L = 0.18 because the pfet threshold rises
@@ -22,7 +22,7 @@ XR   OUT CKV VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.
 XP2  MID VPB VDD VDD sky130_fd_pr__pfet_01v8 w=15   l=0.18 ad=4.35 as=4.35 pd=30.58 ps=30.58  $ starving, wide for matching
 XP1  OUT IN  MID VDD sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ switch
 XN   OUT IN  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42    $ unstarved, holds the idle level
-XR   OUT CKVB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ reset
+XR   OUT CKVB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58    $ reset, outdrives the starved pull-up at VPB 0.42 V
 .ends tdc_stage_p
 
 * ---- delay-line TDC --------------------------------------------------------
@@ -39,7 +39,7 @@ XR   OUT CKVB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 XLSET   PWM CKV LAUNCH VSS VSS VDD VDD LAUNCHB sky130_fd_sc_hd__a21oi_1
 XLHOLD  CKVB LAUNCHB   VSS VSS VDD VDD LAUNCH  sky130_fd_sc_hd__nor2_1
 
-* ---- unsampled stages (N = 12) ---------------------------------------------
+* ---- unsampled stages (N = 16) ---------------------------------------------
 
 * N must stay even so that tap 1 is the output of a stage_n. Add or remove
 * stages in n/p pairs and keep TAP0 as the last output.
@@ -54,7 +54,11 @@ XU8  U7     U8   VPB CKVB VDD VSS tdc_stage_p
 XU9  U8     U9   VNB CKV  VDD VSS tdc_stage_n
 XU10 U9     U10  VPB CKVB VDD VSS tdc_stage_p
 XU11 U10    U11  VNB CKV  VDD VSS tdc_stage_n
-XU12 U11    TAP0 VPB CKVB VDD VSS tdc_stage_p
+XU12 U11    U12  VPB CKVB VDD VSS tdc_stage_p
+XU13 U12    U13  VNB CKV  VDD VSS tdc_stage_n
+XU14 U13    U14  VPB CKVB VDD VSS tdc_stage_p
+XU15 U14    U15  VNB CKV  VDD VSS tdc_stage_n
+XU16 U15    TAP0 VPB CKVB VDD VSS tdc_stage_p
 
 * ---- sampled stages --------------------------------------------------------
 
@@ -172,6 +176,10 @@ CWU8     U8      VSS 2f
 CWU9     U9      VSS 2f
 CWU10    U10     VSS 2f
 CWU11    U11     VSS 2f
+CWU12    U12     VSS 2f
+CWU13    U13     VSS 2f
+CWU14    U14     VSS 2f
+CWU15    U15     VSS 2f
 CWTAP0   TAP0    VSS 2f
 CWTAP1   TAP1    VSS 2f      $ 10 um each, stage to next stage and flop D
 CWTAP2   TAP2    VSS 2f

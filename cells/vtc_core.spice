@@ -30,12 +30,12 @@ XPY6   DY6   DY5   VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.6 ad=0.244 as=0
 XNY6   DY6   DY5   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ---- CKVB = NOT (CK2 OR DY6), CKV = NOT CKVB ----------------------------------
-XPO1   PO    CK2   VDD   VDD  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ NOR2 pull-up stack
-XPO2   CKVB  DY6   PO    VDD  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNO1   CKVB  CK2   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNO2   CKVB  DY6   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPO3   CKV   CKVB  VDD   VDD  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ drives both starved inverters and the latch
-XNO3   CKV   CKVB  VSS   VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPO1   PO    CK2   VDD   VDD  sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58   $ NOR2 pull-up stack; CKVB drives 24 line resets
+XPO2   CKVB  DY6   PO    VDD  sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XNO1   CKVB  CK2   VSS   VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XNO2   CKVB  DY6   VSS   VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XPO3   CKV   CKVB  VDD   VDD  sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58   $ drives both starved inverters, the latch and 24 line resets
+XNO3   CKV   CKVB  VSS   VSS  sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * ---- converter -------------------------------------------------------------------
 XFALL CKV V1 VNS VDD VSS starved_fall

@@ -1,0 +1,84 @@
+.. ============================================================================
+.. design_notes.rst    design failures met, with cause and fix
+.. ============================================================================
+
+============
+Design notes
+============
+
+Each note gives what failed, its cause and the fix. Figures are from
+schematic simulations at the corner named.
+
+1. Kit models refused the first deck
+====================================
+
+A scratch deck with ``.param wn ln wp lp`` stopped with ``Undefined
+parameter [swx_nrds]``. Parameters of those names shadow the kit's own inside
+its device subcircuits. Deck parameters now carry names of their own
+(``w_na2`` and the like).
+
+2. Long PMOS devices hardly conduct
+===================================
+
+The PMOS-starved delta stage (10/0.5 um at VPB 0.70 V) took 6 ns to rise, and
+the tRISE inverter (8/1 um) never reached mid-swing. ``pfet_01v8`` has
+``|Vt|`` of 0.55 V at L = 0.15 um but 0.88 V at 0.25 um and 0.95 to 1.0 V at
+0.5 um and longer (tt), so a long device has almost no overdrive. Every
+starving PMOS is now a short device: the tRISE starving device is a stack of
+two 3/0.15 um devices, the delta stage 2/0.15 um, the TDC stage 15/0.18 um.
+
+3. Conversion window closed after 1 ns
+======================================
+
+With six inverters of L = 1.5 um the clock stretcher delayed CLK by about
+6 ns, so CKV was low for only 1 ns of each period. The stretcher inverters
+are now L = 0.6 um, giving CKV high from the edge to 7.5 ns at tt.
+
+4. Trim load swamped the delta line
+===================================
+
+Unit MOS capacitors of 0.42/0.5 um (about 2 fF) on a 15 uA starved node made
+one trim unit about 100 ps and the trimmed stage 5 ns. The trimmed stages now
+run about 75 uA and the unit capacitor is 0.42/0.15 um. The trim step at tt is
+0.31 LSB and full trim spans 20 codes.
+
+5. Tap ratios and linearity
+===========================
+
+With the sense taps at 0.60 and 0.22 of the rail the pulse width bowed by
+3.1 % of span at tt. The fall side's curvature was not matched by the rise
+side. The taps are now 0.70 (VNS) and 0.36 (VPS), which gives 0.70 % at tt.
+At ss_cold the PMOS side is close to cut-off at the top of the range and the
+bow grows to 14 %, at ff_hot to 5 %. These corners are first attempts and
+are on the open list.
+
+6. Gain of the VTC against the TDC LSB
+======================================
+
+The first whole-converter ramp at tt read codes 18.75 mV wide on average and
+1.75 V read code 22. The TDC LSB (53 ps) exceeded the VTC's 2.8 ps/mV times
+12.5 mV. VNB and VPB were raised to 1.05 V and lowered to 0.42 V (LSB 41 ps),
+the starved loads went from 40 to 52 fF, and the unsampled stages from 8 to
+12. A 1.55 to 1.75 V step then spans 16 codes, and the trim reset value is 19.
+
+7. Flop setup depends on the data edge
+======================================
+
+The tdc bench found that ``sky130_fd_sc_hd__dfxtp_1`` needs about 85 ps more
+setup for a falling D than for a rising D at tt (33 ps at ss_cold, 62 ps at
+ff_hot). Odd taps fall when passed and even taps rise, so taken in line
+order neighbouring flops decide out of order and 16 codes have negative
+width. The logic counts ones after a register, so bubbles do not reach the
+code, and the converter's code widths are the gaps between the sorted
+decision times. These alternate between about 0.5 and 1.5 LSB at tt. The
+tdc bench prints both the count-based figures (``dnl_lsb``,
+``missing_codes``) and the line-order ones (``dnl_order_lsb``,
+``missing_codes_order``). A fix that gives every flop the same data edge with
+matched delay is not built yet and is on the open list.
+
+8. The line took 6.6 ns to clear
+================================
+
+Clearing the TDC through each stage's unstarved device fought the starving
+current, about 160 ps a stage. Each stage now has a reset device on CKV (or
+CKVB) that clears it in parallel, in 0.3 ns.
