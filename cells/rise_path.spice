@@ -57,5 +57,5 @@ XPB3A   PB    VSS    PC1   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0
 XPB3B   PC1   VSS    PC2   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XPB3C   PC2   VSS    PC3   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XPB3D   PC3   VSS    VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XCL     V2    VSS  sky130_fd_pr__cap_mim_m3_1 w=5.1 l=5.1   $ 52 fF, equal to the tFALL load
+XCL     V2    VSS  sky130_fd_pr__cap_mim_m3_1 w=5.35 l=5.35   $ 57 fF, equal to the tFALL load
 .ends rise_path

@@ -10,5 +10,5 @@ XNA1A NA VDD NB1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 
 XNA1B NB1 VDD NB2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XNA1C NB2 VDD NB3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XNA1D NB3 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XCL V1 VSS sky130_fd_pr__cap_mim_m3_1 w=5.1 l=5.1                                                $ 52 fF: linear load, sets the delay scale
+XCL V1 VSS sky130_fd_pr__cap_mim_m3_1 w=5.35 l=5.35                                              $ 57 fF: linear load, sets the delay scale
 .ends starved_fall

@@ -4,7 +4,7 @@
 `timescale 1ns/1ps
 
 module bucvtc_control #(
-    parameter logic [5:0] TRIM_RESET = 6'd32
+    parameter logic [5:0] TRIM_RESET = 6'd38
 ) (
     input  logic        CLK,
     input  logic        RST_N,
