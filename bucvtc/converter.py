@@ -83,10 +83,10 @@ def pwl(points):
     return "PWL(" + " ".join(f"{time:.6e} {volts:.6f}" for time, volts in points) + ")"
 
 
-def deck(inputs, folder, image, rail_points, conversions, measures, vref=1.75, title="bucvtc converter run"):
+def deck(inputs, folder, image, rail_points, conversions, measures, vref=1.75, title="bucvtc converter run", stop=None):
     """A deck of the whole converter: divider, VTC core, TDC and logic, with the rail as given."""
     control, kit = control_netlist(folder, image)
-    stop = edge(conversions) + READ + 0.5e-9
+    stop = stop or edge(conversions) + READ + 0.5e-9
     bits = " ".join(f"v(code{bit})" for bit in range(5))
     lines = [
         title,

@@ -24,14 +24,14 @@ def rail_points(first, count):
             (converter.edge(WARM_UP + count - 1), values[-1]), (converter.edge(WARM_UP + count + 2), values[-1])], values
 
 
-def margin_measures(conversion):
-    """Timing margins of one conversion: sample to the fall of CKV, second pulse to the next edge."""
-    start, after = converter.edge(conversion), converter.edge(conversion + 1)
+def margin_measures():
+    """Timing of conversion 1 at 2.00 V in a run that stops on the next edge."""
+    start, after = converter.edge(1), converter.edge(2)
     return [
-        f".meas tran m_sample when v(xtop.xtdc.ck1)='vdd/2' rise=1 td={start:.6e}",
-        f".meas tran m_ckvfall when v(xtop.ckv)='vdd/2' fall=1 td={start:.6e}",
-        f".meas tran m_pwmfall2 when v(xtop.pwm)='vdd/2' fall=2 td={start:.6e}",
-        f".meas tran m_next when v(clk)='vdd/2' rise=1 td={after - 0.5e-9:.6e}",
+        f".meas tran m_pulse_end when v(xtop.pwm)='vdd/2' fall=1 td={start:.6e}",
+        f".meas tran m_ckv_fall when v(xtop.ckv)='vdd/2' fall=LAST",
+        f".meas tran m_pwm_last when v(xtop.pwm)='vdd/2' fall=LAST",
+        f".meas tran m_sample_peak max v(xtop.xtdc.ck1) from={start:.6e} to={after:.6e}",
     ]
 
 
@@ -46,17 +46,19 @@ def main():
     for index, chunk in enumerate(chunks):
         points, values = rail_points(int(chunk[0]), len(chunk))
         count = WARM_UP + len(chunk)
-        last = index == len(chunks) - 1
-        extra = margin_measures(count - 1) if last else []
         run = folder / f"segment{index}"
-        jobs.append((run, converter.deck(inputs, run, image, points, count, extra)))
-        plans.append((values, count, last))
+        jobs.append((run, converter.deck(inputs, run, image, points, count, [])))
+        plans.append((values, count))
 
     # Codes at 1.75 V with the trim word at its ends
     for trim in (0, 63):
         run = folder / f"trim{trim}"
         image_trim = converter.logic_image(folder, trim)
         jobs.append((run, converter.deck(inputs, run, image_trim, [(0.0, 1.75)], 3, [])))
+
+    # Timing margins at the top of the range
+    run = folder / "margins"
+    jobs.append((run, converter.deck(inputs, run, image, [(0.0, STOP)], 0, margin_measures(), stop=converter.edge(2))))
 
     cpu_before = spicerun.child_cpu_seconds()
     try:
@@ -66,23 +68,17 @@ def main():
     cpu = spicerun.child_cpu_seconds() - cpu_before
 
     rails, codes = [], []
-    margins = {}
-    for (values, count, last), log in zip(plans, logs):
-        names = converter.code_names(count) + (["m_sample", "m_ckvfall", "m_pwmfall2", "m_next"] if last else [])
-        try:
-            figures = measure.read_figures(log, names)
-        except ValueError as error:
-            sys.exit(f"ramp: {error}")
-        found, _ = converter.codes(figures, count, vdd)
-        rails.extend(values)
-        codes.extend(found[WARM_UP:])
-        if last:
-            margins = figures
-
-    trim_codes = []
-    for log in logs[len(plans):]:
-        figures = measure.read_figures(log, converter.code_names(3))
-        trim_codes.append(converter.codes(figures, 3, vdd)[0][2])
+    try:
+        for (values, count), log in zip(plans, logs):
+            found, _ = converter.codes(measure.read_figures(log, converter.code_names(count)), count, vdd)
+            rails.extend(values)
+            codes.extend(found[WARM_UP:])
+        trim_codes = []
+        for log in logs[len(plans):len(plans) + 2]:
+            trim_codes.append(converter.codes(measure.read_figures(log, converter.code_names(3)), 3, vdd)[0][2])
+        margins = measure.read_figures(logs[-1], ["m_pulse_end", "m_ckv_fall", "m_pwm_last", "m_sample_peak"])
+    except ValueError as error:
+        sys.exit(f"ramp: {error}")
 
     rails, codes = np.array(rails), np.array(codes)
     np.savetxt(folder / "ramp_codes.csv", np.column_stack([rails, codes]), fmt=["%.6f", "%d"],
@@ -97,9 +93,10 @@ def main():
         "trim_word":      converter.trim_reset(),
         "code_175_trim0": trim_codes[0],
         "code_175_trim63": trim_codes[1],
-        "margin_sample_ckv_ns": (margins["m_ckvfall"] - margins["m_sample"]) * 1e9,
-        "margin_second_edge_ns": (margins["m_next"] - margins["m_pwmfall2"]) * 1e9,
-        "cpu_s_per_conversion": cpu / (POINTS + WARM_UP * SEGMENTS + 6),
+        "margin_pulse_ckv_ns": (margins["m_ckv_fall"] - margins["m_pulse_end"]) * 1e9,
+        "sample_fired_200":    int(margins["m_sample_peak"] > vdd / 2),
+        "margin_second_edge_ns": (converter.edge(2) - margins["m_pwm_last"]) * 1e9,
+        "cpu_s_per_conversion": cpu / (POINTS + WARM_UP * SEGMENTS + 6 + 2),
     }
     if np.isfinite(levels).all():
         results["inl_lsb"] = measure.inl_lsb(levels)
