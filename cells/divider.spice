@@ -130,14 +130,14 @@ XCPB VPB    VSS   sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4   $ 1 pF, as VNB
 
 * ---- tap select --------------------------------------------------------------
 * CAL low passes the sense taps, CAL high the reference taps. Each gate is
-* under 1 kohm at ss_cold with a 1.50 V rail.
+* a few hundred ohms, so VNS and VPS settle to 1 % within 2 ns of a rail step.
 XMN1 VN  CALB VNS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ VNS near 1.2 V: PMOS carries most
-XMP1 VN  CAL  VNS VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP1 VN  CAL  VNS VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMN2 VNR CAL  VNS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMP2 VNR CALB VNS VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMN3 VP  CALB VPS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ VPS near 0.63 V: NMOS carries most
+XMP2 VNR CALB VNS VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMN3 VP  CALB VPS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58   $ VPS near 0.63 V: NMOS carries most
 XMP3 VP  CAL  VPS VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN4 VPR CAL  VPS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN4 VPR CAL  VPS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMP4 VPR CALB VPS VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCNS VNS VSS sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8   $ C_vns 0.5 pF: holds the gate against the clock kick
 XCPS VPS VSS sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8   $ C_vps 0.5 pF

@@ -82,3 +82,39 @@ matched delay is not built yet and is on the open list.
 Clearing the TDC through each stage's unstarved device fought the starving
 current, about 160 ps a stage. Each stage now has a reset device on CKV (or
 CKVB) that clears it in parallel, in 0.3 ns.
+
+9. First segment read a stale code
+==================================
+
+The first ramp segment read code 14 for its first four conversions at 1.50 V,
+then 0. The first pulse was then about 0.25 ns wide, too short to set the
+launch latch, so no sample was taken and the flops kept their start-up word.
+Four more unsampled stages (N = 16) and a trim reset of 38 widen every first
+pulse by about 0.2 ns. The ramp at tt then reads 0 from 1.50 V.
+
+10. The line reset fought the starved stages
+============================================
+
+After VNB and VPB were moved for gain, the tdc bench at ss_cold saw taps 15
+to 32 still set 1 ns after CKV fell. The reset devices (0.84 um PMOS, 0.42 um
+NMOS) were no stronger than the starving current they had to overcome. They
+are now 2 um and 1.5 um, and the CKV and CKVB drivers in vtc_core were
+tripled to carry them. The line clears in 0.15 ns at ss_cold.
+
+11. No sample at the top of the range at ss_cold
+================================================
+
+At ss_cold and 2.00 V the first pulse still lasts when CKV falls (it ends
+0.9 ns after it), so the one-shot sample clock never fires and the code
+register keeps the previous word. The cause is the slow PMOS side at ss_cold
+(note 5). It is on the open list.
+
+12. Rail sine reads high at its trough
+======================================
+
+The droop bench at tt read the 25 MHz sine's trough 1 to 2 LSB above the DC
+code at 1.65 V, and rail steps applied 1 ns before the clock edge read 1 to
+2 LSB short of the settled code. The starving gates therefore settle more
+slowly than a conversion after a fast rail change. The cause is not yet
+isolated. The tap-select resistance against the 0.5 pF on VNS and VPS is the
+first suspect. The row is on the open list.
