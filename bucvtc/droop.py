@@ -68,7 +68,10 @@ def main():
     step_codes = []
     for group, log in zip(groups, logs[3:]):
         step_codes += read_codes(log, len(group) + 1, vdd)[1:]
-    aperture = measure.aperture_ns(PHASES, step_codes, dc[LOW], dc[HIGH])
+    try:
+        aperture = measure.aperture_ns(PHASES, step_codes, dc[LOW], dc[HIGH])
+    except ValueError as error:
+        sys.exit(f"droop: no aperture from step codes {' '.join(map(str, step_codes))}: {error}")
 
     # Wave 2: sine locked to that aperture, and the droop step
     periods, warm_up = 3, 1

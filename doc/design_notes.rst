@@ -109,12 +109,22 @@ At ss_cold and 2.00 V the first pulse still lasts when CKV falls (it ends
 register keeps the previous word. The cause is the slow PMOS side at ss_cold
 (note 5). It is on the open list.
 
-12. Rail sine reads high at its trough
-======================================
+12. The transfer folds at ss_cold and ff_hot
+============================================
 
-The droop bench at tt read the 25 MHz sine's trough 1 to 2 LSB above the DC
-code at 1.65 V, and rail steps applied 1 ns before the clock edge read 1 to
-2 LSB short of the settled code. The starving gates therefore settle more
-slowly than a conversion after a fast rail change. The cause is not yet
-isolated. The tap-select resistance against the 0.5 pF on VNS and VPS is the
-first suspect. The row is on the open list.
+The ramp at ss_cold read code 31 at 1.75 V with trim 0 and code 6 with trim
+63, and ff_hot read 28 and 8, the reverse of tt (4 and 24). The VTC gain is
+2.4 times the TDC LSB at ss_cold and 0.43 times at ff_hot, the first pulse is
+clipped by CKV at the top of the range at ss_cold, and at ff_hot tf exceeds
+delta + tr at the low end. The converter is first-cut at tt only. Balancing
+the two starved sides over the corners, with the gain trim of the plan, is
+the next design step; the rows are on the open list.
+
+13. Tap-select gates slowed a rail step
+=======================================
+
+The droop bench at tt first read the 25 MHz sine's trough 2 LSB above the DC
+code at 1.65 V. A divider step run showed VNS 9 % short of its final change
+2 ns after a rail step: the 4 um tap-select PMOS against the 0.5 pF on VNS.
+The gates passing VN and VP are now 12 um on the side that conducts, VNS is
+within 1.2 % after 2 ns, and the sine error at tt is 0 LSB.
