@@ -57,9 +57,10 @@ are on the open list.
 
 The first whole-converter ramp at tt read codes 18.75 mV wide on average and
 1.75 V read code 22. The TDC LSB (53 ps) exceeded the VTC's 2.8 ps/mV times
-12.5 mV. VNB and VPB were raised to 1.05 V and lowered to 0.42 V (LSB 41 ps),
-the starved loads went from 40 to 52 fF, and the unsampled stages from 8 to
-12. A 1.55 to 1.75 V step then spans 16 codes, and the trim reset value is 19.
+12.5 mV. VNB and VPB were moved to 1.05 V and 0.42 V, and the starved loads
+grew from 40 to 57 fF. The ramp at tt then reads a 12.5 mV average code
+width within 1 %, with 16 unsampled stages and a trim reset value of 38
+(note 9).
 
 7. Flop setup depends on the data edge
 ======================================
