@@ -15,7 +15,8 @@ if [ ${#missing[@]} -gt 0 ]; then
   echo "setup: missing tools: ${missing[*]}" >&2
   exit 1
 fi
-if ! iverilog -V 2>&1 | head -1 | grep -q "version 1[3-9]"; then
+version=$(iverilog -V 2>&1 </dev/null | head -n 1 || true)
+if ! grep -q "version 1[3-9]" <<<"$version"; then
   echo "setup: Icarus Verilog 13 or newer is needed by ngspice's ivlng bridge" >&2
   exit 1
 fi
