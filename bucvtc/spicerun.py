@@ -2,6 +2,7 @@
 # spicerun.py    parallel one-thread ngspice runs in their own folders
 # ============================================================================
 
+import fcntl
 import os
 import pathlib
 import re
@@ -23,7 +24,21 @@ def workers(runs):
     return max(1, min(count, runs))
 
 
-def run_one(folder, deck_text):
+def slot(index):
+    """A machine-wide ngspice slot. Each run holds about 0.7 GB of SKY130 models, so benches
+    that run side by side share one set of slots rather than each taking every core."""
+    place = pathlib.Path(os.environ.get("TMPDIR", "/tmp"), f"bucvtc-slots-{os.getuid()}")
+    place.mkdir(parents=True, exist_ok=True)
+    return open(place / f"slot{index % workers(1 << 16)}", "w")
+
+
+def run_one(folder, deck_text, index=0):
+    with slot(index) as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        return _run(folder, deck_text)
+
+
+def _run(folder, deck_text):
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "deck.sp"
@@ -43,7 +58,7 @@ def run_all(jobs):
     """jobs: (folder, deck text) pairs. Returns the logs in order; any failure raises."""
     jobs = list(jobs)
     with ThreadPoolExecutor(workers(len(jobs))) as pool:
-        futures = [pool.submit(run_one, folder, text) for folder, text in jobs]
+        futures = [pool.submit(run_one, folder, text, index) for index, (folder, text) in enumerate(jobs)]
     return [future.result() for future in futures]
 
 

@@ -32,7 +32,31 @@ the schematic (no block is drawn yet). A figure from the whole converter
 comes from the ramp or droop bench; the logic ran in Icarus through
 ngspice's d_cosim. Unmet figures are in `signoff/pending`.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| Largest code error (function_typical) | at most 2 LSB | 1 LSB | | | ramp |
+| Code reversals (monotonic) | 0 | 0 | 2 | 2 | ramp |
+| Missing codes 1.55 to 1.95 V | 0 | 0 | 21 | 16 | ramp |
+| End-point error | at most 5 LSB | 0.125 LSB | 8.1 LSB | 9.4 LSB | ramp |
+| INL | at most 1 LSB | 0.56 LSB | | | ramp |
+| VTC linearity | at most 2 % of span | 0.61 % | 18.6 % | 26.2 % | vtc |
+| VTC linearity, 30 mismatch samples | at most 2 % of span | 1.98 % (worst) | | | vtc |
+| One starved inverter over the VTC (stretch) | at least 3 | 16.4 | 0.54 | 0.33 | vtc |
+| TDC missing codes, 30 mismatch samples | 0 | 0 | | | tdc |
+| Sine codes against the DC transfer | at most 1 LSB | 0 LSB | not measured | 0 LSB | droop |
+| First code after a 100 mV droop | at most 1 LSB | 0 LSB | not measured | 0 LSB | droop |
+| Power at 100 MS/s, logic not included | at most 0.8 mW | 0.77 mW | | | power |
+
+Other figures at tt: VTC sensitivity 3.6 ps/mV, TDC LSB 44 ps, aperture
+delay 1.4 ns, trim step 0.31 LSB, codes at 1.75 V of 4 (trim 0) and 24
+(trim 63), bypass current 6.0 % (NMOS) and 1.1 % (PMOS) of the starving
+current. The transfer at tt is in `doc/ramp_tt.png`, made by
+`scripts/plot_ramp.py` from the ramp's codes. The converter is a first cut at
+tt: its transfer folds at ss_cold and ff_hot (design notes, note 12). The
+figures come from `signoff sim signoff/bucvtc.toml BENCH --corner CORNER`, one
+bench at one corner, with the trim register at its reset value 38, since the
+trim search is not built yet. The 30-sample figures are from the same command
+with its default samples at tt.
 
 ## Quick start
 
@@ -74,4 +98,10 @@ which CI prints.
 
 ## Run time
 
-COST_TEXT
+One whole-converter conversion (divider, VTC core, TDC with its 32 kit
+flops, and the logic in Icarus) cost 9 to 13 s of one CPU thread in the ramp
+runs above. The ramp converts 161 rail points, 1.50 to 2.00 V in 1/4 LSB
+steps, in eight one-thread segments that run side by side, each with one
+discarded conversion ahead of its points, plus two trim runs and one timing
+run: about 8 minutes on 8 cores at one corner. The droop bench runs 35
+conversions in two waves. CI_WALL_TIME
