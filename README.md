@@ -104,4 +104,8 @@ runs above. The ramp converts 161 rail points, 1.50 to 2.00 V in 1/4 LSB
 steps, in eight one-thread segments that run side by side, each with one
 discarded conversion ahead of its points, plus two trim runs and one timing
 run: about 8 minutes on 8 cores at one corner. The droop bench runs 35
-conversions in two waves. CI_WALL_TIME
+conversions in two waves. A whole run of `.ci/run` on a clean clone, with 8 cores, took
+over 30 minutes. Each ngspice run holds about 0.7 GB of SKY130 models, so the
+command benches share one set of eight ngspice slots across the machine; an
+earlier CI run without that limit lost runs to the kernel's out-of-memory
+killer.
