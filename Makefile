@@ -6,8 +6,10 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+RAMP    := build/signoff/bucvtc.sim.ramp/spec/ramp/tt
 
-.PHONY: setup rtl test unit signoff ramp corners clean
+.PHONY: setup rtl logic layout layout-plot test unit signoff ramp corners crossings clean
 
 setup:
 	bash scripts/setup.sh
@@ -18,26 +20,67 @@ build/rtl/bucvtc_control.vvp: rtl/bucvtc_control.sv
 
 rtl: build/rtl/bucvtc_control.vvp
 
+# ---- logic as kit cells, for the power bench -----------------------------------
+# ABC is kept off the lpflow isolation cells, which are no part of plain logic.
+build/logic/bucvtc_control.spice: rtl/bucvtc_control.sv scripts/logic_spice.py
+	mkdir -p build/logic
+	yosys -q -l build/logic/synth.log -p "read_verilog -sv $<; \
+	  synth -top bucvtc_control -flatten; \
+	  dfflibmap -liberty $(LIBERTY); \
+	  abc -liberty $(LIBERTY) -dont_use *lpflow*; \
+	  hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; \
+	  opt_clean -purge; \
+	  stat -liberty $(LIBERTY); \
+	  write_json build/logic/bucvtc_control.json"
+	$(PYTHON) scripts/logic_spice.py build/logic/bucvtc_control.json $@
+
+logic: build/logic/bucvtc_control.spice
+
+# ---- drawn VTC core ----------------------------------------------------------------
+CORE_CELLS := cells/vtc_core.spice cells/starved_fall.spice cells/rise_path.spice cells/pulse_former.spice
+
+build/gds/vtc_core.gds: scripts/draw_vtc_core.py $(CORE_CELLS)
+	$(PYTHON) scripts/draw_vtc_core.py --out $@
+
+layout: build/gds/vtc_core.gds
+
+# Committed plot; remade by hand after a layout change
+layout-plot: layout
+	$(PYTHON) scripts/plot_layout.py build/gds/vtc_core.gds doc/vtc_core_layout.png
+
 # ---- tests: unit tests, then sign-off of every configuration -----------------
 unit: setup rtl
 	$(PYTHON) -m pytest -q tests
 
-test: unit
+test: unit logic layout
 	bash scripts/signoff_all.sh $(CONFIGS)
 
-signoff: rtl
+signoff: rtl logic layout
 	bash scripts/signoff_all.sh $(CONFIGS)
 
 # ---- main job: the rail ramp at tt -------------------------------------------
+# signoff sim exits non-zero on a missed row, so its status is reported and
+# the plot is still made. Progress is followed in the bench's own log.
 ramp: setup rtl
-	$(SIGNOFF) sim signoff/bucvtc.toml ramp --corner tt --samples 0
-	$(PYTHON) scripts/plot_ramp.py build/signoff/bucvtc.sim.ramp/spec/ramp/tt/ramp/ramp_codes.csv doc/ramp_tt.png
+	rm -rf build/signoff/bucvtc.sim.ramp
+	mkdir -p build
+	@$(SIGNOFF) sim signoff/bucvtc.toml ramp --corner tt --samples 0 > build/ramp_sim.log 2>&1 & sim=$$!; \
+	  until [ -e $(RAMP)/command.log ] || ! kill -0 $$sim 2>/dev/null; do sleep 1; done; \
+	  tail -n +1 -F --pid=$$sim $(RAMP)/command.log 2>/dev/null | grep --line-buffered '^ramp:'; \
+	  wait $$sim; status=$$?; \
+	  cat build/ramp_sim.log; \
+	  echo "signoff sim exit status $$status (non-zero when a row is missed)"
+	$(PYTHON) scripts/plot_ramp.py $(RAMP)/ramp/ramp_codes.csv doc/ramp_tt.png
 
 # ---- longer sweeps, recorded by hand -------------------------------------------
 corners: setup rtl
 	for corner in tt ss_cold ff_hot; do \
 	  $(SIGNOFF) sim signoff/bucvtc.toml vtc --corner $$corner --samples 0; \
 	done
+
+# Short block benches at the range crossings; results go to the design notes
+crossings: setup rtl
+	bash scripts/crossings.sh
 
 clean:
 	rm -rf build

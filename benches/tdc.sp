@@ -1,6 +1,6 @@
-* tdc bench: one held step through the delay-line TDC
+tdc bench: timeout, launched, short and unlaunched conversions
 * ============================================================================
-* tdc.sp    delay-line TDC, one launched step
+* tdc.sp    delay-line TDC, four conversions
 * ============================================================================
 
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -11,7 +11,8 @@
 
 * ---- supplies and bias -----------------------------------------------------
 
-VDD   vdd 0 {vdd}
+VDD   vdd     0 {vdd}
+VTDC  vdd_tdc 0 {vdd}
 
 * VNB and VPB from the converter's own divider, VREF at 1.75 V
 VREFS vref_src 0 1.75
@@ -22,26 +23,31 @@ RCAL  0 cal 1k
 RCALB vdd calb 1k
 XDIV  vsense vref cal calb vns vps vnb vpb vdd 0 divider
 
-* ---- conversion clock and pulse --------------------------------------------
+* ---- conversion clock ------------------------------------------------------
 
-* PWM is 1.4 ns wide, so the sample lands inside the sampled line at every
-* corner. The second PWM pulse after CKV falls must leave the latch reset.
-VCK   ck_src 0 pulse(0 {vdd} 0.2n 50p 50p 7.15n 20n)
+* CKV is high for 7.5 ns of each 10 ns period, as from the VTC core.
+VCK   ck_src 0 pulse(0 {vdd} 0.2n 50p 50p 7.45n 10n)
 RCK   ck_src ck_in 50
 XCKV  ck_in 0 0 vdd vdd ckv  sky130_fd_sc_hd__buf_4
 XCKVB ck_in 0 0 vdd vdd ckvb sky130_fd_sc_hd__inv_4
 
-VPWM  pwm_src 0 pwl(0 0 1.2n 0 1.25n {vdd} 2.6n {vdd} 2.65n 0
-+                   7.7n 0 7.75n {vdd} 8.1n {vdd} 8.15n 0)
+* ---- pulse former outputs --------------------------------------------------
+
+* The sources are rewritten for each conversion. Both go through the same
+* buffer so that equal source times give equal edges at the TDC.
+VPWM  pwm_src 0 pwl(0 0 1.4n 0 1.45n {vdd} 7.75n {vdd} 7.8n 0)
 RPWM  pwm_src pwm_in 50
 XPWM  pwm_in 0 0 vdd vdd pwm sky130_fd_sc_hd__buf_2
+VV2D  v2d_src 0 pwl(0 0 1n 0)
+RV2D  v2d_src v2d_in 50
+XV2D  v2d_in 0 0 vdd vdd v2d sky130_fd_sc_hd__buf_2
 
 * ---- device under test -----------------------------------------------------
 
-XDUT  pwm ckv ckvb vnb vpb
+XDUT  pwm v2d ckv ckvb vnb vpb
 +     t32 t31 t30 t29 t28 t27 t26 t25 t24 t23 t22 t21 t20 t19 t18 t17
 +     t16 t15 t14 t13 t12 t11 t10 t9  t8  t7  t6  t5  t4  t3  t2  t1
-+     vdd 0 tdc
++     vdd_tdc 0 tdc
 
 * ---- thermometer loads -----------------------------------------------------
 
@@ -79,222 +85,227 @@ CLT30  t30  0 12f
 CLT31  t31  0 12f
 CLT32  t32  0 12f
 
-* ---- replica flops ---------------------------------------------------------
+* ---- start state -----------------------------------------------------------
 
-* The code widths need each flop's decision offset for its data edge. The
-* offsets of the 32 flops are not searched. Eight replica flops on a copy of
-* a clock leaf are searched instead, four with rising D like the even taps and
-* four with falling D like the odd taps. Under mismatch each tap takes the
-* offset of one replica of its edge sense, not its own.
-
-* Leaf clock with two edges: 0.1 ns sets each replica to its old D value,
-* 0.7 ns is the trial. Three idle leaves load the root as in the TDC.
-VRCK   rck_src 0 pwl(0 0 0.1n 0 0.15n {vdd} 0.4n {vdd} 0.45n 0
-+                    0.7n 0 0.75n {vdd} 1.2n {vdd} 1.25n 0)
-RRCK   rck_src rck_in 50
-XRROOT rck_in 0 0 vdd vdd rckb  sky130_fd_sc_hd__inv_4
-XRLEAF rckb   0 0 vdd vdd rck   sky130_fd_sc_hd__inv_4
-XRDUM1 rckb   0 0 vdd vdd rckd1 sky130_fd_sc_hd__inv_4
-XRDUM2 rckb   0 0 vdd vdd rckd2 sky130_fd_sc_hd__inv_4
-XRDUM3 rckb   0 0 vdd vdd rckd3 sky130_fd_sc_hd__inv_4
-CWRB   rckb 0 8f                $ 40 um, as the root net
-CWRCK  rck  0 14f               $ 70 um, as a row of eight flops
-
-* Rising D: buffer, then n, p, n, p stages so the last edge has a tap's slope.
-* Reset devices are held off.
-VDR1   dr1_src 0 pulse(0 {vdd} 0.6n 50p 50p 5n 20n)
-RDR1   dr1_src dr1_in 50
-XDR1B  dr1_in 0 0 vdd vdd dr1_a sky130_fd_sc_hd__buf_2
-XDR1S1 dr1_a dr1_b vnb vdd  vdd 0 tdc_stage_n
-XDR1S2 dr1_b dr1_c vpb 0    vdd 0 tdc_stage_p
-XDR1S3 dr1_c dr1_e vnb vdd  vdd 0 tdc_stage_n
-XDR1S4 dr1_e dr1   vpb 0    vdd 0 tdc_stage_p
-XDR1S5 dr1   dr1_z vnb vdd  vdd 0 tdc_stage_n
-CWDR1  dr1   0 2f
-XFR1   rck dr1 0 0 vdd vdd qr1 sky130_fd_sc_hd__dfxtp_1
-
-VDR2   dr2_src 0 pulse(0 {vdd} 0.6n 50p 50p 5n 20n)
-RDR2   dr2_src dr2_in 50
-XDR2B  dr2_in 0 0 vdd vdd dr2_a sky130_fd_sc_hd__buf_2
-XDR2S1 dr2_a dr2_b vnb vdd  vdd 0 tdc_stage_n
-XDR2S2 dr2_b dr2_c vpb 0    vdd 0 tdc_stage_p
-XDR2S3 dr2_c dr2_e vnb vdd  vdd 0 tdc_stage_n
-XDR2S4 dr2_e dr2   vpb 0    vdd 0 tdc_stage_p
-XDR2S5 dr2   dr2_z vnb vdd  vdd 0 tdc_stage_n
-CWDR2  dr2   0 2f
-XFR2   rck dr2 0 0 vdd vdd qr2 sky130_fd_sc_hd__dfxtp_1
-
-VDR3   dr3_src 0 pulse(0 {vdd} 0.6n 50p 50p 5n 20n)
-RDR3   dr3_src dr3_in 50
-XDR3B  dr3_in 0 0 vdd vdd dr3_a sky130_fd_sc_hd__buf_2
-XDR3S1 dr3_a dr3_b vnb vdd  vdd 0 tdc_stage_n
-XDR3S2 dr3_b dr3_c vpb 0    vdd 0 tdc_stage_p
-XDR3S3 dr3_c dr3_e vnb vdd  vdd 0 tdc_stage_n
-XDR3S4 dr3_e dr3   vpb 0    vdd 0 tdc_stage_p
-XDR3S5 dr3   dr3_z vnb vdd  vdd 0 tdc_stage_n
-CWDR3  dr3   0 2f
-XFR3   rck dr3 0 0 vdd vdd qr3 sky130_fd_sc_hd__dfxtp_1
-
-VDR4   dr4_src 0 pulse(0 {vdd} 0.6n 50p 50p 5n 20n)
-RDR4   dr4_src dr4_in 50
-XDR4B  dr4_in 0 0 vdd vdd dr4_a sky130_fd_sc_hd__buf_2
-XDR4S1 dr4_a dr4_b vnb vdd  vdd 0 tdc_stage_n
-XDR4S2 dr4_b dr4_c vpb 0    vdd 0 tdc_stage_p
-XDR4S3 dr4_c dr4_e vnb vdd  vdd 0 tdc_stage_n
-XDR4S4 dr4_e dr4   vpb 0    vdd 0 tdc_stage_p
-XDR4S5 dr4   dr4_z vnb vdd  vdd 0 tdc_stage_n
-CWDR4  dr4   0 2f
-XFR4   rck dr4 0 0 vdd vdd qr4 sky130_fd_sc_hd__dfxtp_1
-
-* Falling D: buffer, then n, p, n stages
-VDF1   df1_src 0 pulse(0 {vdd} 0.6n 50p 50p 5n 20n)
-RDF1   df1_src df1_in 50
-XDF1B  df1_in 0 0 vdd vdd df1_a sky130_fd_sc_hd__buf_2
-XDF1S1 df1_a df1_b vnb vdd  vdd 0 tdc_stage_n
-XDF1S2 df1_b df1_c vpb 0    vdd 0 tdc_stage_p
-XDF1S3 df1_c df1   vnb vdd  vdd 0 tdc_stage_n
-XDF1S4 df1   df1_z vpb 0    vdd 0 tdc_stage_p
-CWDF1  df1   0 2f
-XFF1   rck df1 0 0 vdd vdd qf1 sky130_fd_sc_hd__dfxtp_1
-
-VDF2   df2_src 0 pulse(0 {vdd} 0.6n 50p 50p 5n 20n)
-RDF2   df2_src df2_in 50
-XDF2B  df2_in 0 0 vdd vdd df2_a sky130_fd_sc_hd__buf_2
-XDF2S1 df2_a df2_b vnb vdd  vdd 0 tdc_stage_n
-XDF2S2 df2_b df2_c vpb 0    vdd 0 tdc_stage_p
-XDF2S3 df2_c df2   vnb vdd  vdd 0 tdc_stage_n
-XDF2S4 df2   df2_z vpb 0    vdd 0 tdc_stage_p
-CWDF2  df2   0 2f
-XFF2   rck df2 0 0 vdd vdd qf2 sky130_fd_sc_hd__dfxtp_1
-
-VDF3   df3_src 0 pulse(0 {vdd} 0.6n 50p 50p 5n 20n)
-RDF3   df3_src df3_in 50
-XDF3B  df3_in 0 0 vdd vdd df3_a sky130_fd_sc_hd__buf_2
-XDF3S1 df3_a df3_b vnb vdd  vdd 0 tdc_stage_n
-XDF3S2 df3_b df3_c vpb 0    vdd 0 tdc_stage_p
-XDF3S3 df3_c df3   vnb vdd  vdd 0 tdc_stage_n
-XDF3S4 df3   df3_z vpb 0    vdd 0 tdc_stage_p
-CWDF3  df3   0 2f
-XFF3   rck df3 0 0 vdd vdd qf3 sky130_fd_sc_hd__dfxtp_1
-
-VDF4   df4_src 0 pulse(0 {vdd} 0.6n 50p 50p 5n 20n)
-RDF4   df4_src df4_in 50
-XDF4B  df4_in 0 0 vdd vdd df4_a sky130_fd_sc_hd__buf_2
-XDF4S1 df4_a df4_b vnb vdd  vdd 0 tdc_stage_n
-XDF4S2 df4_b df4_c vpb 0    vdd 0 tdc_stage_p
-XDF4S3 df4_c df4   vnb vdd  vdd 0 tdc_stage_n
-XDF4S4 df4   df4_z vpb 0    vdd 0 tdc_stage_p
-CWDF4  df4   0 2f
-XFF4   rck df4 0 0 vdd vdd qf4 sky130_fd_sc_hd__dfxtp_1
-
-CLQR1  qr1 0 12f
-CLQR2  qr2 0 12f
-CLQR3  qr3 0 12f
-CLQR4  qr4 0 12f
-CLQF1  qf1 0 12f
-CLQF2  qf2 0 12f
-CLQF3  qf3 0 12f
-CLQF4  qf4 0 12f
+* Latches start cleared. The flops start in a word of alternating ones, so
+* every conversion must flip half of them to read all zeros or all ones.
+.ic v(xdut.xline.doneb)={vdd} v(xdut.xline.sample)=0 v(xdut.xline.launchb)={vdd} v(xdut.xline.launch)=0
+.ic v(xdut.xline.clrb)={vdd} v(xdut.xline.clr)=0
+.ic v(xdut.xf1.a_891_413#)={vdd} v(xdut.xf1.a_1059_315#)=0
+.ic v(xdut.xf2.a_891_413#)=0 v(xdut.xf2.a_1059_315#)={vdd}
+.ic v(xdut.xf3.a_891_413#)={vdd} v(xdut.xf3.a_1059_315#)=0
+.ic v(xdut.xf4.a_891_413#)=0 v(xdut.xf4.a_1059_315#)={vdd}
+.ic v(xdut.xf5.a_891_413#)={vdd} v(xdut.xf5.a_1059_315#)=0
+.ic v(xdut.xf6.a_891_413#)=0 v(xdut.xf6.a_1059_315#)={vdd}
+.ic v(xdut.xf7.a_891_413#)={vdd} v(xdut.xf7.a_1059_315#)=0
+.ic v(xdut.xf8.a_891_413#)=0 v(xdut.xf8.a_1059_315#)={vdd}
+.ic v(xdut.xf9.a_891_413#)={vdd} v(xdut.xf9.a_1059_315#)=0
+.ic v(xdut.xf10.a_891_413#)=0 v(xdut.xf10.a_1059_315#)={vdd}
+.ic v(xdut.xf11.a_891_413#)={vdd} v(xdut.xf11.a_1059_315#)=0
+.ic v(xdut.xf12.a_891_413#)=0 v(xdut.xf12.a_1059_315#)={vdd}
+.ic v(xdut.xf13.a_891_413#)={vdd} v(xdut.xf13.a_1059_315#)=0
+.ic v(xdut.xf14.a_891_413#)=0 v(xdut.xf14.a_1059_315#)={vdd}
+.ic v(xdut.xf15.a_891_413#)={vdd} v(xdut.xf15.a_1059_315#)=0
+.ic v(xdut.xf16.a_891_413#)=0 v(xdut.xf16.a_1059_315#)={vdd}
+.ic v(xdut.xf17.a_891_413#)={vdd} v(xdut.xf17.a_1059_315#)=0
+.ic v(xdut.xf18.a_891_413#)=0 v(xdut.xf18.a_1059_315#)={vdd}
+.ic v(xdut.xf19.a_891_413#)={vdd} v(xdut.xf19.a_1059_315#)=0
+.ic v(xdut.xf20.a_891_413#)=0 v(xdut.xf20.a_1059_315#)={vdd}
+.ic v(xdut.xf21.a_891_413#)={vdd} v(xdut.xf21.a_1059_315#)=0
+.ic v(xdut.xf22.a_891_413#)=0 v(xdut.xf22.a_1059_315#)={vdd}
+.ic v(xdut.xf23.a_891_413#)={vdd} v(xdut.xf23.a_1059_315#)=0
+.ic v(xdut.xf24.a_891_413#)=0 v(xdut.xf24.a_1059_315#)={vdd}
+.ic v(xdut.xf25.a_891_413#)={vdd} v(xdut.xf25.a_1059_315#)=0
+.ic v(xdut.xf26.a_891_413#)=0 v(xdut.xf26.a_1059_315#)={vdd}
+.ic v(xdut.xf27.a_891_413#)={vdd} v(xdut.xf27.a_1059_315#)=0
+.ic v(xdut.xf28.a_891_413#)=0 v(xdut.xf28.a_1059_315#)={vdd}
+.ic v(xdut.xf29.a_891_413#)={vdd} v(xdut.xf29.a_1059_315#)=0
+.ic v(xdut.xf30.a_891_413#)=0 v(xdut.xf30.a_1059_315#)={vdd}
+.ic v(xdut.xf31.a_891_413#)={vdd} v(xdut.xf31.a_1059_315#)=0
+.ic v(xdut.xf32.a_891_413#)=0 v(xdut.xf32.a_1059_315#)={vdd}
 
 * ---- analysis --------------------------------------------------------------
 
 .control
 set num_threads=1
+set wr_singlescale
 
-* ---- launched step ---------------------------------------------------------
-tran 2p 8.6n 0 10p
+* ---- timeout: the pulse outlasts the line ----------------------------------
+* PWM rises 1.2 ns after CKV and stays high until CKV falls, V2D stays low.
+tran 2p 10n 0 10p
 
 foreach k 1 3 5 7 9 11 13 15 17 19 21 23 25 27 29 31
-  meas tran tap$k when v(xdut.tap$k)=vhalf fall=1
-  meas tran clear$k when v(xdut.tap$k)=vhalf rise=1
+  meas tran tap$k when v(xdut.xline.tap$k)=vhalf fall=1
+  meas tran clear$k when v(xdut.xline.tap$k)=vhalf rise=1
+  meas tran dpin$k when v(xdut.d$k)=vhalf rise=1
 end
 foreach k 2 4 6 8 10 12 14 16 18 20 22 24 26 28 30 32
   meas tran tap$k when v(xdut.tap$k)=vhalf rise=1
   meas tran clear$k when v(xdut.tap$k)=vhalf fall=1
 end
-
-foreach k 1 2 3 4 5 6 7 8
-  meas tran clk$k when v(xdut.ck1)=vhalf rise=1
-end
-foreach k 9 10 11 12 13 14 15 16
-  meas tran clk$k when v(xdut.ck2)=vhalf rise=1
-end
-foreach k 17 18 19 20 21 22 23 24
-  meas tran clk$k when v(xdut.ck3)=vhalf rise=1
-end
-foreach k 25 26 27 28 29 30 31 32
-  meas tran clk$k when v(xdut.ck4)=vhalf rise=1
-end
-
-meas tran ckv_fall when v(ckv)=vhalf fall=1
 foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32
-  meas tran q$k find v(t$k) at=7n
+  meas tran full$k find v(t$k) at=7.5n
 end
-meas tran launch_after find v(xdut.launch) at=8.5n
-meas tran sample_after find v(xdut.sample) at=8.5n
+
+* master latch output and inner clock of each flop
+meas tran data1 when v(xdut.xf1.a_634_159#)=vhalf rise=1
+meas tran clock1 when v(xdut.xf1.a_27_47#)=vhalf fall=1
+meas tran data2 when v(xdut.xf2.a_634_159#)=vhalf rise=1
+meas tran clock2 when v(xdut.xf2.a_27_47#)=vhalf fall=1
+meas tran data3 when v(xdut.xf3.a_634_159#)=vhalf rise=1
+meas tran clock3 when v(xdut.xf3.a_27_47#)=vhalf fall=1
+meas tran data4 when v(xdut.xf4.a_634_159#)=vhalf rise=1
+meas tran clock4 when v(xdut.xf4.a_27_47#)=vhalf fall=1
+meas tran data5 when v(xdut.xf5.a_634_159#)=vhalf rise=1
+meas tran clock5 when v(xdut.xf5.a_27_47#)=vhalf fall=1
+meas tran data6 when v(xdut.xf6.a_634_159#)=vhalf rise=1
+meas tran clock6 when v(xdut.xf6.a_27_47#)=vhalf fall=1
+meas tran data7 when v(xdut.xf7.a_634_159#)=vhalf rise=1
+meas tran clock7 when v(xdut.xf7.a_27_47#)=vhalf fall=1
+meas tran data8 when v(xdut.xf8.a_634_159#)=vhalf rise=1
+meas tran clock8 when v(xdut.xf8.a_27_47#)=vhalf fall=1
+meas tran data9 when v(xdut.xf9.a_634_159#)=vhalf rise=1
+meas tran clock9 when v(xdut.xf9.a_27_47#)=vhalf fall=1
+meas tran data10 when v(xdut.xf10.a_634_159#)=vhalf rise=1
+meas tran clock10 when v(xdut.xf10.a_27_47#)=vhalf fall=1
+meas tran data11 when v(xdut.xf11.a_634_159#)=vhalf rise=1
+meas tran clock11 when v(xdut.xf11.a_27_47#)=vhalf fall=1
+meas tran data12 when v(xdut.xf12.a_634_159#)=vhalf rise=1
+meas tran clock12 when v(xdut.xf12.a_27_47#)=vhalf fall=1
+meas tran data13 when v(xdut.xf13.a_634_159#)=vhalf rise=1
+meas tran clock13 when v(xdut.xf13.a_27_47#)=vhalf fall=1
+meas tran data14 when v(xdut.xf14.a_634_159#)=vhalf rise=1
+meas tran clock14 when v(xdut.xf14.a_27_47#)=vhalf fall=1
+meas tran data15 when v(xdut.xf15.a_634_159#)=vhalf rise=1
+meas tran clock15 when v(xdut.xf15.a_27_47#)=vhalf fall=1
+meas tran data16 when v(xdut.xf16.a_634_159#)=vhalf rise=1
+meas tran clock16 when v(xdut.xf16.a_27_47#)=vhalf fall=1
+meas tran data17 when v(xdut.xf17.a_634_159#)=vhalf rise=1
+meas tran clock17 when v(xdut.xf17.a_27_47#)=vhalf fall=1
+meas tran data18 when v(xdut.xf18.a_634_159#)=vhalf rise=1
+meas tran clock18 when v(xdut.xf18.a_27_47#)=vhalf fall=1
+meas tran data19 when v(xdut.xf19.a_634_159#)=vhalf rise=1
+meas tran clock19 when v(xdut.xf19.a_27_47#)=vhalf fall=1
+meas tran data20 when v(xdut.xf20.a_634_159#)=vhalf rise=1
+meas tran clock20 when v(xdut.xf20.a_27_47#)=vhalf fall=1
+meas tran data21 when v(xdut.xf21.a_634_159#)=vhalf rise=1
+meas tran clock21 when v(xdut.xf21.a_27_47#)=vhalf fall=1
+meas tran data22 when v(xdut.xf22.a_634_159#)=vhalf rise=1
+meas tran clock22 when v(xdut.xf22.a_27_47#)=vhalf fall=1
+meas tran data23 when v(xdut.xf23.a_634_159#)=vhalf rise=1
+meas tran clock23 when v(xdut.xf23.a_27_47#)=vhalf fall=1
+meas tran data24 when v(xdut.xf24.a_634_159#)=vhalf rise=1
+meas tran clock24 when v(xdut.xf24.a_27_47#)=vhalf fall=1
+meas tran data25 when v(xdut.xf25.a_634_159#)=vhalf rise=1
+meas tran clock25 when v(xdut.xf25.a_27_47#)=vhalf fall=1
+meas tran data26 when v(xdut.xf26.a_634_159#)=vhalf rise=1
+meas tran clock26 when v(xdut.xf26.a_27_47#)=vhalf fall=1
+meas tran data27 when v(xdut.xf27.a_634_159#)=vhalf rise=1
+meas tran clock27 when v(xdut.xf27.a_27_47#)=vhalf fall=1
+meas tran data28 when v(xdut.xf28.a_634_159#)=vhalf rise=1
+meas tran clock28 when v(xdut.xf28.a_27_47#)=vhalf fall=1
+meas tran data29 when v(xdut.xf29.a_634_159#)=vhalf rise=1
+meas tran clock29 when v(xdut.xf29.a_27_47#)=vhalf fall=1
+meas tran data30 when v(xdut.xf30.a_634_159#)=vhalf rise=1
+meas tran clock30 when v(xdut.xf30.a_27_47#)=vhalf fall=1
+meas tran data31 when v(xdut.xf31.a_634_159#)=vhalf rise=1
+meas tran clock31 when v(xdut.xf31.a_27_47#)=vhalf fall=1
+meas tran data32 when v(xdut.xf32.a_634_159#)=vhalf rise=1
+meas tran clock32 when v(xdut.xf32.a_27_47#)=vhalf fall=1
+meas tran launch_rise when v(xdut.xline.launch)=vhalf rise=1
+meas tran timeout_rise when v(xdut.xline.timeout)=vhalf rise=1
+meas tran timeout_root when v(xdut.xline.sample)=vhalf rise=1
+meas tran timeout_far when v(xdut.far)=vhalf rise=1
+meas tran leaf_even when v(xdut.cke1)=vhalf rise=1
+meas tran leaf_odd when v(xdut.cko1)=vhalf rise=1
+meas tran ckv_fall when v(ckv)=vhalf fall=1
+meas tran pwm_rise when v(pwm)=vhalf rise=1
 print vhalf
+wrdata sample_timeout.txt v(xdut.xline.sample)
 
-* ---- replica flop search ---------------------------------------------------
-* Fixed count bisection on each replica's D source delay: lo captures the new
-* D value and hi misses it. CKV stays low, so the TDC idles.
-alter @vck[pulse] = [ 0 0 0.2n 50p 50p 7.15n 20n ]
+* ---- launched: the pulse ends between taps 16 and 17 -----------------------
+* The source edge of V2D is placed from the timeout run: the middle of taps
+* 16 and 17, less the path from the timeout edge to the far leaf and the
+* buffer delay of the bench.
+let buffer_delay = pwm_rise - 1.425n
+let sample_path = timeout_far - timeout_rise
+let pulse_end = (tap16 + tap17)/2 - sample_path - buffer_delay
+let pulse_edge = pulse_end + 50p
+alter @vpwm[pwl] = [ 0 0 1.4n 0 1.45n $&vsup $&pulse_end $&vsup $&pulse_edge 0 7.75n 0 7.8n $&vsup 8.75n $&vsup 8.8n 0 ]
+alter @vv2d[pwl] = [ 0 0 $&pulse_end 0 $&pulse_edge $&vsup 8.75n $&vsup 8.8n 0 ]
 destroy all
+tran 2p 10.5n 0 10p
 
-foreach n r1 r2 r3 r4 f1 f2 f3 f4
-  let lo_$n = 0.15n
-  let hi_$n = 1.05n
-  let capt_$n = 0
-  let miss_$n = 0
+foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32
+  meas tran mid$k find v(t$k) at=7.5n
+  meas tran late$k find v(t$k) at=10.1n
 end
+meas tran clock_mid1 when v(xdut.xf1.a_27_47#)=vhalf fall=1
+meas tran clock_mid2 when v(xdut.xf2.a_27_47#)=vhalf fall=1
+meas tran clock_mid3 when v(xdut.xf3.a_27_47#)=vhalf fall=1
+meas tran clock_mid4 when v(xdut.xf4.a_27_47#)=vhalf fall=1
+meas tran clock_mid5 when v(xdut.xf5.a_27_47#)=vhalf fall=1
+meas tran clock_mid6 when v(xdut.xf6.a_27_47#)=vhalf fall=1
+meas tran clock_mid7 when v(xdut.xf7.a_27_47#)=vhalf fall=1
+meas tran clock_mid8 when v(xdut.xf8.a_27_47#)=vhalf fall=1
+meas tran clock_mid9 when v(xdut.xf9.a_27_47#)=vhalf fall=1
+meas tran clock_mid10 when v(xdut.xf10.a_27_47#)=vhalf fall=1
+meas tran clock_mid11 when v(xdut.xf11.a_27_47#)=vhalf fall=1
+meas tran clock_mid12 when v(xdut.xf12.a_27_47#)=vhalf fall=1
+meas tran clock_mid13 when v(xdut.xf13.a_27_47#)=vhalf fall=1
+meas tran clock_mid14 when v(xdut.xf14.a_27_47#)=vhalf fall=1
+meas tran clock_mid15 when v(xdut.xf15.a_27_47#)=vhalf fall=1
+meas tran clock_mid16 when v(xdut.xf16.a_27_47#)=vhalf fall=1
+meas tran clock_mid17 when v(xdut.xf17.a_27_47#)=vhalf fall=1
+meas tran clock_mid18 when v(xdut.xf18.a_27_47#)=vhalf fall=1
+meas tran clock_mid19 when v(xdut.xf19.a_27_47#)=vhalf fall=1
+meas tran clock_mid20 when v(xdut.xf20.a_27_47#)=vhalf fall=1
+meas tran clock_mid21 when v(xdut.xf21.a_27_47#)=vhalf fall=1
+meas tran clock_mid22 when v(xdut.xf22.a_27_47#)=vhalf fall=1
+meas tran clock_mid23 when v(xdut.xf23.a_27_47#)=vhalf fall=1
+meas tran clock_mid24 when v(xdut.xf24.a_27_47#)=vhalf fall=1
+meas tran clock_mid25 when v(xdut.xf25.a_27_47#)=vhalf fall=1
+meas tran clock_mid26 when v(xdut.xf26.a_27_47#)=vhalf fall=1
+meas tran clock_mid27 when v(xdut.xf27.a_27_47#)=vhalf fall=1
+meas tran clock_mid28 when v(xdut.xf28.a_27_47#)=vhalf fall=1
+meas tran clock_mid29 when v(xdut.xf29.a_27_47#)=vhalf fall=1
+meas tran clock_mid30 when v(xdut.xf30.a_27_47#)=vhalf fall=1
+meas tran clock_mid31 when v(xdut.xf31.a_27_47#)=vhalf fall=1
+meas tran clock_mid32 when v(xdut.xf32.a_27_47#)=vhalf fall=1
+meas tran launch_late find v(xdut.xline.launch) at=10.1n
+meas tran mid_root when v(xdut.xline.sample)=vhalf rise=1
+meas tran ckv_rise when v(ckv)=vhalf rise=1
+meas tran ckv_next when v(ckv)=vhalf rise=2
+meas tran tdc_current avg i(vtdc) from=ckv_rise to=ckv_next
+wrdata sample_launched.txt v(xdut.xline.sample)
 
-repeat 11
-  foreach n r1 r2 r3 r4 f1 f2 f3 f4
-    let delay = (lo_$n + hi_$n)/2
-    alter vd$n pulse = [ 0 $&vsup $&delay 50p 50p 5n 20n ]
-  end
-  tran 2p 1.6n 0 10p
-  let last = length(time) - 1
-  foreach n r1 r2 r3 r4
-    let level = v(q$n)[last]
-    if level > vhalf
-      let lo_$n = (lo_$n + hi_$n)/2
-      let capt_$n = 1
-    else
-      let hi_$n = (lo_$n + hi_$n)/2
-      let miss_$n = 1
-    end
-  end
-  foreach n f1 f2 f3 f4
-    let level = v(q$n)[last]
-    if level < vhalf
-      let lo_$n = (lo_$n + hi_$n)/2
-      let capt_$n = 1
-    else
-      let hi_$n = (lo_$n + hi_$n)/2
-      let miss_$n = 1
-    end
-  end
-  destroy all
-end
+* ---- short pulse: launched, ends inside the unsampled stages ----------------
+alter @vpwm[pwl] = [ 0 0 1.4n 0 1.45n $&vsup 1.7n $&vsup 1.75n 0 7.75n 0 7.8n $&vsup 8.75n $&vsup 8.8n 0 ]
+alter @vv2d[pwl] = [ 0 0 1.7n 0 1.75n $&vsup 8.75n $&vsup 8.8n 0 ]
+destroy all
+tran 2p 8.2n 0 10p
 
-* ---- replica offsets -------------------------------------------------------
-foreach n r1 r2 r3 r4 f1 f2 f3 f4
-  let delay = (lo_$n + hi_$n)/2
-  alter vd$n pulse = [ 0 $&vsup $&delay 50p 50p 5n 20n ]
+foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32
+  meas tran short$k find v(t$k) at=7.5n
 end
-tran 2p 1.6n 0 10p
-meas tran rep_clk when v(rck)=vhalf rise=2
-foreach n r1 r2 r3 r4
-  meas tran rep_d$n when v(d$n)=vhalf rise=1
+meas tran short_launch max v(xdut.xline.launch) from=0.3n to=7.5n
+wrdata sample_short.txt v(xdut.xline.sample)
+
+* ---- no launch: V2D rises with PWM -----------------------------------------
+* V2 before V1: PWM and V2D rise together, V1 falls 1 ns later and ends the
+* pulse, and the second pulse follows the fall of CKV.
+alter @vpwm[pwl] = [ 0 0 1.4n 0 1.45n $&vsup 2.4n $&vsup 2.45n 0 7.75n 0 7.8n $&vsup 8.75n $&vsup 8.8n 0 ]
+alter @vv2d[pwl] = [ 0 0 1.4n 0 1.45n $&vsup 8.75n $&vsup 8.8n 0 ]
+destroy all
+tran 2p 9.5n 0 10p
+
+foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32
+  meas tran none$k find v(t$k) at=7.5n
 end
-foreach n f1 f2 f3 f4
-  meas tran rep_d$n when v(d$n)=vhalf fall=1
-end
-foreach n r1 r2 r3 r4 f1 f2 f3 f4
-  let rep_bracket_$n = capt_$n * miss_$n
-  let rep_span_$n = hi_$n - lo_$n
-  print rep_bracket_$n rep_span_$n
-end
+meas tran none_launch max v(xdut.xline.launch) from=0.3n to=9.5n
+meas tran none_v2d when v(v2d)=vhalf rise=1
+meas tran none_pwm when v(pwm)=vhalf rise=1
+wrdata sample_unlaunched.txt v(xdut.xline.sample)
 .endc
 
 .end

@@ -1,67 +1,110 @@
 #!/usr/bin/env python3
 # ============================================================================
-# tdc_post.py    TDC code widths from the tdc bench log
+# tdc_post.py    TDC figures and conversion checks from the tdc bench
 # ============================================================================
 
 import os
 import sys
 
+import numpy as np
+
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from bucvtc import tdc_codes  # noqa: E402
+
+ODD_TAPS = range(1, tdc_codes.TAP_COUNT + 1, 2)
+
+SCALARS = ["vhalf", "pwm_rise", "timeout_root", "timeout_far", "ckv_fall", "ckv_next",
+           "leaf_even", "leaf_odd", "tdc_current", "launch_late", "short_launch",
+           "none_launch", "none_v2d", "none_pwm"]
+
+SERIES = ["tap", "clear", "data", "clock", "full", "clock_mid", "mid", "late",
+          "short", "none"]
+
+# Runs whose sample clock root must rise exactly once
+SAMPLE_TABLES = [("timeout", "sample_timeout.txt"), ("launched", "sample_launched.txt"),
+                 ("short", "sample_short.txt"), ("unlaunched", "sample_unlaunched.txt")]
+
+NOTE = ("note: each flop enters with its own input stage, pass gate, master "
+        "inverter and clock buffer; the feedback of its master latch is taken as "
+        "common to all flops")
+
+
+def figures(folder):
+    path = os.path.join(folder, "run.log")
+    try:
+        with open(path, errors="replace") as handle:
+            text = handle.read()
+    except OSError as error:
+        raise ValueError(f"cannot read {path}: {error}") from None
+
+    log = tdc_codes.read_series(text, SERIES, SCALARS)
+    odd = tdc_codes.read_figures(text, tdc_codes.tap_names("dpin", ODD_TAPS))
+    threshold = log["vhalf"]
+
+    # ---- conversion checks --------------------------------------------------
+    for run, table in SAMPLE_TABLES:
+        edges = tdc_codes.sample_edges(os.path.join(folder, table), threshold)
+        if edges != 1:
+            raise ValueError(f"the sample clock rose {edges} times in the {run} conversion")
+
+    checks = [
+        ("timeout", tdc_codes.count(log["full"], threshold), tdc_codes.TAP_COUNT),
+        ("short launched", tdc_codes.count(log["short"], threshold), 0),
+        ("unlaunched", tdc_codes.count(log["none"], threshold), 0),
+    ]
+    for run, found, expected in checks:
+        if found != expected:
+            raise ValueError(f"the {run} conversion read {found} ones, expected {expected}")
+    if log["short_launch"] < threshold:
+        raise ValueError("the short pulse did not set the launch latch")
+    if log["none_launch"] > threshold:
+        raise ValueError("the launch latch set although V2D rose with PWM")
+    if log["launch_late"] > threshold:
+        raise ValueError("the launch latch was set after CKV fell")
+    if not np.array_equal(tdc_codes.word(log["mid"], threshold),
+                          tdc_codes.word(log["late"], threshold)):
+        raise ValueError("the flops changed after CKV fell")
+
+    # ---- code widths --------------------------------------------------------
+    decisions = tdc_codes.decisions(log["data"], log["clock"])
+    widths = tdc_codes.code_widths(decisions)
+    in_line = tdc_codes.line_widths(decisions)
+    low, high = tdc_codes.offset_window(log["data"], log["clock_mid"], log["mid"], threshold)
+
+    inverter = np.array([odd[f"dpin{k}"] for k in ODD_TAPS]) - log["tap"][0::2]
+    clear = tdc_codes.line_clear(log["clear"], log["ckv_fall"])
+
+    return [
+        ("lsb_ps",                tdc_codes.lsb(widths) * 1e12),
+        ("dnl_lsb",               tdc_codes.dnl_lsb(widths)),
+        ("missing_codes",         tdc_codes.missing_codes(widths)),
+        ("parity_error_lsb",      tdc_codes.parity_error_lsb(in_line)),
+        ("bubbles",               tdc_codes.bubbles(decisions)),
+        ("clock_skew_ps",         tdc_codes.clock_skew(log["clock"]) * 1e12),
+        ("odd_clock_delay_ps",    tdc_codes.odd_clock_delay(log["clock"]) * 1e12),
+        ("tap_inverter_ps",       float(inverter.mean()) * 1e12),
+        ("code_launched",         tdc_codes.count(log["mid"], threshold)),
+        ("latch_window_ps",       (high - low) * 1e12),
+        ("line_full_ns",          (log["timeout_root"] - log["pwm_rise"]) * 1e9),
+        ("timeout_margin_ns",     (log["ckv_fall"] - log["timeout_far"]) * 1e9),
+        ("line_clear_ns",         clear * 1e9),
+        ("clear_margin_ns",       (log["ckv_next"] - log["ckv_fall"] - clear) * 1e9),
+        ("tdc_current_ua",        -log["tdc_current"] * 1e6),
+        ("tdc_power_mw",          -log["tdc_current"] * 2 * threshold * 1e3),
+    ]
 
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         sys.exit("tdc_post: SIGNOFF_DIR is not set")
-    path = os.path.join(folder, "run.log")
     try:
-        with open(path, errors="replace") as handle:
-            text = handle.read()
-    except OSError as error:
-        sys.exit(f"tdc_post: cannot read {path}: {error}")
-
-    try:
-        figures = tdc_codes.read_log(text)
-        taps = tdc_codes.tap_arrivals(figures)
-        clocks = tdc_codes.clock_arrivals(figures)
-        rise, fall = tdc_codes.replica_setups(figures)
-
-        # flop offsets from the replicas
-        offsets = tdc_codes.tap_offsets(rise, fall)
-        decisions = tdc_codes.decision_times(taps, clocks, offsets)
-        widths = tdc_codes.code_widths(decisions)
-
-        count_widths = tdc_codes.count_widths(decisions)
-
-        # line and clock tree alone
-        line_widths = tdc_codes.code_widths(
-            tdc_codes.decision_times(taps, clocks, taps * 0.0))
-
-        sampled = tdc_codes.check_capture(decisions, tdc_codes.captured_levels(figures),
-                                          tdc_codes.half_supply(figures))
-        tdc_codes.check_reset(figures)
-        clear = tdc_codes.line_clear(figures)
-
-        results = [
-            ("lsb_ps",               tdc_codes.lsb(widths) * 1e12),
-            ("dnl_lsb",              tdc_codes.dnl_lsb(count_widths)),
-            ("missing_codes",        tdc_codes.missing_codes(count_widths)),
-            ("dnl_order_lsb",        tdc_codes.dnl_lsb(widths)),
-            ("missing_codes_order",  tdc_codes.missing_codes(widths)),
-            ("dnl_line_lsb",         tdc_codes.dnl_lsb(line_widths)),
-            ("missing_codes_line",   tdc_codes.missing_codes(line_widths)),
-            ("flop_setup_rise_ps",   float(rise.mean()) * 1e12),
-            ("flop_setup_fall_ps",   float(fall.mean()) * 1e12),
-            ("flop_setup_diff_ps",   float(fall.mean() - rise.mean()) * 1e12),
-            ("clock_skew_ps",        tdc_codes.clock_skew(clocks) * 1e12),
-            ("line_clear_ns",        clear * 1e9),
-            ("sampled_taps",         sampled),
-        ]
+        results = figures(folder)
     except ValueError as error:
-        sys.exit(f"tdc_post: {path}: {error}")
+        sys.exit(f"tdc_post: {folder}: {error}")
 
+    print(NOTE)
     for name, value in results:
         if isinstance(value, int):
             print(f"{name} = {value}")

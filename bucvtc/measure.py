@@ -25,6 +25,7 @@ IDEAL_LEVELS = RAIL_LOW + LSB * np.arange(1, LEVEL_COUNT + 1)
 _FLOOR_GUARD = 1e-9
 
 _SPACING_TOLERANCE = 0.01   # of the ramp step
+_STEP_ROUNDING     = 1e-9   # float rounding of a ramp built in exact half-LSB steps
 
 
 # ---- input checks ----------------------------------------------------------
@@ -179,7 +180,7 @@ def missing_codes(volts, codes):
     high = _nearest_sample(volts, RAIL_HIGH)
 
     # A ramp coarser than half an LSB skips codes of a perfect converter.
-    if steps[low:high].max() > LSB / 2:
+    if steps[low:high].max() > LSB / 2 * (1 + _STEP_ROUNDING):
         raise ValueError(f"ramp step {steps[low:high].max():g} V is coarser than half an LSB, "
                          f"so missing codes cannot be told from skipped ones")
 
@@ -217,6 +218,26 @@ def _width_fit(volts, widths, widths_label):
         raise ValueError("volts hold a single rail value, so no line can be fitted")
     slope, intercept = _line_fit(volts, widths)
     return volts, widths, slope, intercept
+
+
+def rest_margin_ns(v1_restore, v2_restore, next_edge, conversion_start):
+    """Time from the later restore of V1 (rise) and V2 (fall) to the next clock edge, in ns.
+
+    These two restores are the edges of the second XNOR pulse, each measured
+    on its own, so a second pulse too narrow to reach PWM is still judged. A
+    restore before the conversion starts, or at or after a bound that does
+    not follow it, is a wrong or swapped edge and fails.
+    """
+    v1 = _scalar(v1_restore, "V1 restore time")
+    v2 = _scalar(v2_restore, "V2 restore time")
+    edge_time = _scalar(next_edge, "next clock edge")
+    start = _scalar(conversion_start, "conversion start")
+    if edge_time <= start:
+        raise ValueError(f"next clock edge {edge_time:g} s does not follow the conversion start {start:g} s")
+    for label, value in (("V1 restore", v1), ("V2 restore", v2)):
+        if value <= start:
+            raise ValueError(f"{label} at {value:g} s is not after the conversion start {start:g} s")
+    return (edge_time - max(v1, v2)) * 1e9
 
 
 def linearity_pct(volts, widths):
@@ -298,6 +319,82 @@ def step_error_lsb(first_code, dc_code):
 
 def sine_error_lsb(codes, dc_codes):
     return _worst_code_error(codes, dc_codes, "codes", "dc_codes")
+
+
+# ---- logic levels and sampling ---------------------------------------------
+
+LOGIC_LOW  = 0.2        # of the supply, highest level read as 0
+LOGIC_HIGH = 0.8        # of the supply, lowest level read as 1
+TRIM_MAX   = 63
+
+
+def logic_level(volts, vdd, label="level"):
+    """0 or 1. A level between the two bands is an unknown from the logic."""
+    volts = _scalar(volts, label)
+    supply = _scalar(vdd, "vdd")
+    if supply <= 0:
+        raise ValueError(f"vdd must be positive, got {supply:g}")
+    if volts <= LOGIC_LOW * supply:
+        return 0
+    if volts >= LOGIC_HIGH * supply:
+        return 1
+    raise ValueError(f"{label} is {volts:.3g} V, neither 0 nor 1 (unknown from the logic)")
+
+
+def sample_counts(times, volts, threshold, windows):
+    """Rising crossings of the threshold in each window [windows[k], windows[k + 1])."""
+    times = _array(times, "times", minimum=2)
+    volts = _array(volts, "volts", minimum=2)
+    _same_length(times, volts, "times", "volts")
+    _rising(times, "times")
+    level = _scalar(threshold, "threshold")
+    windows = _array(windows, "windows", minimum=2)
+    _rising(windows, "windows")
+    if windows[0] < times[0] or windows[-1] > times[-1]:
+        raise ValueError(f"windows {windows[0]:g} to {windows[-1]:g} s reach beyond the "
+                         f"waveform ({times[0]:g} to {times[-1]:g} s)")
+
+    crossing = np.flatnonzero((volts[:-1] < level) & (volts[1:] >= level)) + 1
+    index = np.searchsorted(windows, times[crossing], side="right") - 1
+    index = index[(index >= 0) & (index < windows.size - 1)]
+    return np.bincount(index, minlength=windows.size - 1).astype(int)
+
+
+def one_sample_each(counts):
+    """Raises unless every conversion sampled exactly once; returns the conversion count."""
+    counts = _array(counts, "sample counts")
+    wrong = np.flatnonzero(counts != 1)
+    if wrong.size:
+        listed = ", ".join(f"conversion {index} sampled {int(counts[index])} times" for index in wrong[:5])
+        raise ValueError(f"{wrong.size} of {counts.size} conversions did not sample exactly once: {listed}")
+    return int(counts.size)
+
+
+# ---- trim words ------------------------------------------------------------
+
+def _words(values, label):
+    words = _array(values, label)
+    if (words != np.round(words)).any() or (words < 0).any() or (words > TRIM_MAX).any():
+        raise ValueError(f"{label} must hold whole trim words 0..{TRIM_MAX}, got {words.tolist()}")
+    return words.astype(int)
+
+
+def word_steps(first, second):
+    """Trim steps between two searched words."""
+    words = _words([_scalar(first, "first word"), _scalar(second, "second word")], "words")
+    return int(abs(words[0] - words[1]))
+
+
+def words_at_end(words):
+    """How many of the searched words sit at 0 or 63, where the trim range ran out."""
+    words = _words(words, "words")
+    return int(np.count_nonzero((words == 0) | (words == TRIM_MAX)))
+
+
+def clipped_codes(codes):
+    """How many codes sit at 0 or 31."""
+    codes = _codes(codes, "codes")
+    return int(np.count_nonzero((codes == 0) | (codes == CODE_MAX)))
 
 
 # ---- simulator output ------------------------------------------------------

@@ -1,8 +1,7 @@
 # ============================================================================
-# ramp.py    rail ramp through the whole converter, as parallel segments
+# ramp.py    trim search and rail ramp through the whole converter
 # ============================================================================
 
-import os
 import pathlib
 import sys
 
@@ -10,11 +9,22 @@ import numpy as np
 
 from bucvtc import converter, measure, spicerun
 
-START, STOP = 1.50, 2.00
-STEP        = measure.LSB / 4          # V a conversion
-POINTS      = int(round((STOP - START) / STEP)) + 1
-SEGMENTS    = 8
-WARM_UP     = 1                        # conversions discarded at a segment start
+START, STOP  = 1.50, 2.00
+STEP         = measure.LSB / 2          # V a conversion, the coarsest that still shows a missing code
+POINTS       = int(round((STOP - START) / STEP)) + 1
+WARM_UP      = 1                        # conversions discarded at a segment start
+SEARCH_RAILS = (1.55, 1.95)             # V, rail during the two searches
+OVER_RANGE   = (1.40, 2.30)             # V
+OVER_RUN     = 3                        # conversions at each over-range point
+
+# A conversion costs 11 to 15 s of one thread at tt (a segment of 24 in 317 to
+# 350 s). Seven segments share eight cores with the three short runs, so the
+# second wave lasts about 24 conversions and the search wave 20: 8 to 11
+# minutes on 8 cores. An eighth segment would only queue the short runs.
+SEGMENTS     = 7
+
+# CAL_START rises halfway through conversion 0, so the search starts on edge 1
+START_AT     = converter.edge(0) + converter.PERIOD / 2
 
 
 def rail_points(first, count):
@@ -25,23 +35,65 @@ def rail_points(first, count):
 
 
 def margin_measures():
-    """Timing of conversion 1 at 2.00 V in a run that stops on the next edge."""
-    start, after = converter.edge(1), converter.edge(2)
+    """Edges of conversion 1 at 2.00 V, each taken by its own count from that edge:
+    the end of the first pulse, the fall of CKV, and the restores of V1 and V2
+    that open and close the second pulse (which may be too narrow to reach PWM)."""
+    start = converter.edge(1)
     return [
-        f".meas tran m_pulse_end when v(xtop.pwm)='vdd/2' fall=1 td={start:.6e}",
-        f".meas tran m_ckv_fall when v(xtop.ckv)='vdd/2' fall=LAST",
-        f".meas tran m_pwm_last when v(xtop.pwm)='vdd/2' fall=LAST",
-        f".meas tran m_sample_peak max v(xtop.xtdc.ck1) from={start:.6e} to={after:.6e}",
+        f".meas tran m_first_fall when v(xtop.pwm)='vdd/2' fall=1 td={start:.6e}",
+        f".meas tran m_ckv_fall when v(xtop.ckv)='vdd/2' fall=1 td={start:.6e}",
+        f".meas tran m_v1_restore when {converter.V1}='vdd/2' rise=1 td={start:.6e}",
+        f".meas tran m_v2_restore when {converter.V2}='vdd/2' fall=1 td={start:.6e}",
     ]
+
+
+MARGIN_NAMES = ["m_first_fall", "m_ckv_fall", "m_v1_restore", "m_v2_restore"]
+
+
+def progress(finished, total, folder, seconds):
+    print(f"ramp: {finished} of {total} runs finished ({pathlib.Path(folder).name}, {seconds:.0f} s)", flush=True)
+
+
+def run_wave(jobs):
+    try:
+        return spicerun.run_all(jobs, progress)
+    except spicerun.SimulationError as error:
+        sys.exit(f"ramp: {error}")
 
 
 def main():
     inputs = converter.signoff_inputs()
     vdd = float(inputs["SIGNOFF_VDD"])
     folder = pathlib.Path(inputs["SIGNOFF_DIR"]) / "ramp"
-    image = converter.logic_image(folder)
-    chunks = np.array_split(np.arange(POINTS), SEGMENTS)
+    cpu_before = spicerun.child_cpu_seconds()
+    conversions = 0
 
+    # ---- trim search at both ends of the rail range ----------------------------
+    searched = converter.search_conversions()
+    reset_image = converter.logic_image(folder)
+    jobs = []
+    for rail in SEARCH_RAILS:
+        run = folder / f"search{int(round(rail * 100))}"
+        measures = converter.word_measures(converter.edge(searched) + converter.READ)
+        jobs.append((run, converter.deck(inputs, run, reset_image, [(0.0, rail)], searched, measures, start=START_AT)))
+    print(f"ramp: trim search at {SEARCH_RAILS[0]} and {SEARCH_RAILS[1]} V, {searched} conversions each", flush=True)
+    logs = run_wave(jobs)
+
+    words = []
+    try:
+        for (run, _), log in zip(jobs, logs):
+            conversions += converter.sample_check(run, searched, vdd)
+            converter.codes(measure.read_figures(log, converter.code_names(searched)), searched, vdd)
+            words.append(converter.search_result(measure.read_figures(log, converter.word_names()), vdd))
+    except ValueError as error:
+        sys.exit(f"ramp: search: {error}")
+    word = words[0]
+    print(f"note: searched trim words {words[0]} at {SEARCH_RAILS[0]} V and {words[1]} at {SEARCH_RAILS[1]} V; "
+          f"the ramp runs with the word searched at {SEARCH_RAILS[0]} V", flush=True)
+
+    # ---- ramp segments, over-range points and margins --------------------------
+    image = converter.logic_image(folder, word)
+    chunks = np.array_split(np.arange(POINTS), SEGMENTS)
     jobs, plans = [], []
     for index, chunk in enumerate(chunks):
         points, values = rail_points(int(chunk[0]), len(chunk))
@@ -50,62 +102,79 @@ def main():
         jobs.append((run, converter.deck(inputs, run, image, points, count, [])))
         plans.append((values, count))
 
-    # Codes at 1.75 V with the trim word at its ends
-    for trim in (0, 63):
-        run = folder / f"trim{trim}"
-        image_trim = converter.logic_image(folder, trim)
-        jobs.append((run, converter.deck(inputs, run, image_trim, [(0.0, 1.75)], 3, [])))
+    for rail in OVER_RANGE:
+        run = folder / f"over{int(round(rail * 100))}"
+        jobs.append((run, converter.deck(inputs, run, image, [(0.0, rail)], OVER_RUN, [])))
 
-    # Timing margins at the top of the range
+    # The run goes past the next edge, so a pulse that has not ended reads
+    # as a negative margin and a pulse that never ends fails its measure.
     run = folder / "margins"
-    jobs.append((run, converter.deck(inputs, run, image, [(0.0, STOP)], 0, margin_measures(), stop=converter.edge(2))))
+    jobs.append((run, converter.deck(inputs, run, image, [(0.0, STOP)], 1, margin_measures(),
+                                     stop=converter.edge(2) + 2e-9)))
 
-    cpu_before = spicerun.child_cpu_seconds()
-    try:
-        logs = spicerun.run_all(jobs)
-    except spicerun.SimulationError as error:
-        sys.exit(f"ramp: {error}")
+    print(f"ramp: {SEGMENTS} ramp segments, {len(OVER_RANGE)} over-range points and the margin run", flush=True)
+    logs = run_wave(jobs)
+
+    # A run that fails a check gives no figure, but the others are still
+    # printed before the bench exits non-zero.
+    problems, results = [], {}
+    readings = [checked(run, log, count, vdd, problems)
+                for (run, _), log, count in zip(jobs, logs, [count for _, count in plans] + [OVER_RUN] * len(OVER_RANGE))]
+    margin_reading = checked(jobs[-1][0], logs[-1], 1, vdd, problems, sampled=2, names=MARGIN_NAMES)
+    conversions += sum(count for _, count in plans) + OVER_RUN * len(OVER_RANGE) + 2
     cpu = spicerun.child_cpu_seconds() - cpu_before
 
-    rails, codes = [], []
-    try:
-        for (values, count), log in zip(plans, logs):
-            found, _ = converter.codes(measure.read_figures(log, converter.code_names(count)), count, vdd)
-            rails.extend(values)
-            codes.extend(found[WARM_UP:])
-        trim_codes = []
-        for log in logs[len(plans):len(plans) + 2]:
-            trim_codes.append(converter.codes(measure.read_figures(log, converter.code_names(3)), 3, vdd)[0][2])
-        margins = measure.read_figures(logs[-1], ["m_pulse_end", "m_ckv_fall", "m_pwm_last", "m_sample_peak"])
-    except ValueError as error:
-        sys.exit(f"ramp: {error}")
+    results["trim_word_155"] = words[0]
+    results["trim_word_195"] = words[1]
+    results["trim_word_steps"] = measure.word_steps(words[0], words[1])
+    results["trim_words_at_end"] = measure.words_at_end(words)
 
-    rails, codes = np.array(rails), np.array(codes)
-    np.savetxt(folder / "ramp_codes.csv", np.column_stack([rails, codes]), fmt=["%.6f", "%d"],
-               delimiter=",", header="rail_v,code", comments="")
+    if all(reading is not None for reading in readings[:len(plans)]):
+        rails = np.concatenate([values for values, _ in plans])
+        codes = np.concatenate([reading[0][WARM_UP:] for reading in readings[:len(plans)]])
+        np.savetxt(folder / "ramp_codes.csv", np.column_stack([rails, codes]), fmt=["%.6f", "%d"],
+                   delimiter=",", header="rail_v,code", comments="")
+        print("note: codes " + " ".join(str(code) for code in codes), flush=True)
+        levels = measure.transition_levels(rails, codes)
+        results["code_reversals"] = measure.code_reversals(codes)
+        results["missing_codes"] = measure.missing_codes(rails, codes)
+        results["endpoint_lsb"] = measure.endpoint_lsb(levels)
+        results["max_error_lsb"] = measure.max_error_lsb(rails, codes)
+        if np.isfinite(levels).all():
+            results["inl_lsb"] = measure.inl_lsb(levels)
+        else:
+            print("note: INL is not computed because a transition lies outside the ramp")
 
-    levels = measure.transition_levels(rails, codes)
-    results = {
-        "code_reversals": measure.code_reversals(codes),
-        "missing_codes":  measure.missing_codes(rails, codes),
-        "endpoint_lsb":   measure.endpoint_lsb(levels),
-        "max_error_lsb":  measure.max_error_lsb(rails, codes),
-        "trim_word":      converter.trim_reset(),
-        "code_175_trim0": trim_codes[0],
-        "code_175_trim63": trim_codes[1],
-        "margin_pulse_ckv_ns": (margins["m_ckv_fall"] - margins["m_pulse_end"]) * 1e9,
-        "sample_fired_200":    int(margins["m_sample_peak"] > vdd / 2),
-        "margin_second_edge_ns": (converter.edge(2) - margins["m_pwm_last"]) * 1e9,
-        "cpu_s_per_conversion": cpu / (POINTS + WARM_UP * SEGMENTS + 6 + 2),
-    }
-    if np.isfinite(levels).all():
-        results["inl_lsb"] = measure.inl_lsb(levels)
-    else:
-        print("note: INL is not computed because a transition lies outside the ramp")
-    print("note: trim word is the reset value; the trim search is not built yet")
+    for rail, reading in zip(OVER_RANGE, readings[len(plans):]):
+        if reading is not None:
+            label = int(round(rail * 100))
+            results[f"over_code_{label}"] = reading[0][-1]
+            results[f"over_flag_{label}"] = int(reading[1][-1])
+
+    if margin_reading is not None:
+        margins = margin_reading[2]
+        results["margin_pulse_ckv_ns"] = (margins["m_ckv_fall"] - margins["m_first_fall"]) * 1e9
+        results["margin_second_edge_ns"] = measure.rest_margin_ns(
+            margins["m_v1_restore"], margins["m_v2_restore"], converter.edge(2), converter.edge(1))
+
+    results["conversions"] = conversions
+    results["cpu_s_per_conversion"] = cpu / conversions
     for name, value in results.items():
         print(f"{name} = {value:.6g}")
+    if problems:
+        sys.exit("ramp: " + "; ".join(problems))
 
+
+def checked(run, log, count, vdd, problems, sampled=None, names=()):
+    """Codes, flags and named figures of one run, or None with the reason added to problems."""
+    try:
+        converter.sample_check(run, sampled or count, vdd)
+        found, over = converter.codes(measure.read_figures(log, converter.code_names(count)), count, vdd)
+        figures = measure.read_figures(log, names) if names else {}
+    except ValueError as error:
+        problems.append(f"{pathlib.Path(run).name}: {error}")
+        return None
+    return found, over, figures
 
 if __name__ == "__main__":
     main()

@@ -7,11 +7,22 @@ import os
 import pathlib
 import re
 import resource
+import shutil
 import subprocess
-from concurrent.futures import ThreadPoolExecutor
+import time
+from concurrent.futures import ThreadPoolExecutor, as_completed
+
+# A deck whose control block runs its own analysis is run without -b,
+# because batch mode would run that analysis a second time.
+OWN_RUN = re.compile(r"^\s*run\s*$", re.I | re.M)
 
 ERROR = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|"
                    r"no such vector|unable to open|could not find", re.I | re.M)
+
+
+# A failed measure prints an error line but leaves the run sound. The bench
+# that reads the measure finds it missing and fails there.
+FAILED_MEASURE = re.compile(r"^\s*error:\s+measure\s", re.I)
 
 
 class SimulationError(RuntimeError):
@@ -43,22 +54,42 @@ def _run(folder, deck_text):
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "deck.sp"
     deck.write_text(deck_text)
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
+    program = shutil.which("ngspice")
+    if program is None:
+        raise SimulationError(f"ngspice is not on PATH, so {folder} was not simulated")
+    command = [program, deck.name] if OWN_RUN.search(deck_text) else [program, "-b", deck.name]
+    done = subprocess.run(command, cwd=folder, capture_output=True, text=True,
                           stdin=subprocess.DEVNULL, env=os.environ | {"OMP_NUM_THREADS": "1"})
     log = done.stdout + done.stderr
     (folder / "run.log").write_text(log)
-    bad = [line.strip() for line in log.splitlines() if ERROR.search(line)]
+    bad = [line.strip() for line in log.splitlines() if ERROR.search(line) and not FAILED_MEASURE.match(line)]
     if done.returncode != 0 or bad:
         reason = bad[0] if bad else f"exit code {done.returncode}"
         raise SimulationError(f"ngspice failed in {folder}: {reason}")
     return log
 
 
-def run_all(jobs):
-    """jobs: (folder, deck text) pairs. Returns the logs in order; any failure raises."""
+def run_all(jobs, progress=None):
+    """jobs: (folder, deck text) pairs. Returns the logs in order; any failure raises.
+
+    progress, if given, is called as progress(finished, total, folder, seconds)
+    each time a run ends.
+    """
     jobs = list(jobs)
+    began = time.monotonic()
     with ThreadPoolExecutor(workers(len(jobs))) as pool:
-        futures = [pool.submit(run_one, folder, text, index) for index, (folder, text) in enumerate(jobs)]
+        futures = {pool.submit(run_one, folder, text, index): folder for index, (folder, text) in enumerate(jobs)}
+        for finished, future in enumerate(as_completed(futures), start=1):
+            if future.cancelled():
+                continue
+            if future.exception() is not None:
+                for waiting in futures:
+                    waiting.cancel()
+            elif progress is not None:
+                progress(finished, len(jobs), futures[future], time.monotonic() - began)
+    for future in futures:
+        if not future.cancelled() and future.exception() is not None:
+            raise future.exception()
     return [future.result() for future in futures]
 
 

@@ -129,3 +129,264 @@ code at 1.65 V. A divider step run showed VNS 9 % short of its final change
 2 ns after a rail step: the 4 um tap-select PMOS against the 0.5 pF on VNS.
 The gates passing VN and VP are now 12 um on the side that conducts, VNS is
 within 1.2 % after 2 ns, and the sine error at tt is 0 LSB.
+
+14. Matched starving devices cost linearity at tt
+=================================================
+
+With one NMOS unit finger (nfet_01v8 1/1 um) and one PMOS unit finger
+(pfet_01v8_lvt 1/0.5 um) in the VTC, the delta line and the TDC, the vtc
+bench at tt read 4.47 % of span with the sense taps at 36/50 and 22/50 of
+the rail, 3.55 % with the taps at 45/50 and 18/50, and 3.72 % once the
+delta line was starved by NMOS only. ss_cold read 1.67 % and then 1.45 %.
+The lvt PMOS current moves from 0.55 to 1.5 times its tt value between
+ss_cold and ff_hot (kit device bench: 18, 34 and 52 uA/um at VPS), while
+the 1 um NMOS hardly moves (78 to 86 uA/um at VNS). The tr curvature that
+cancels the tf curvature at one corner is then wrong at the others. A DC
+model built from the kit bench currents matched the simulated tt figure
+(4.6 % against 4.47 %) and found no tap pair under about 3 % at every
+corner within the offset and window limits. These are the three recorded
+attempts of the vtc_linearity row on the matched devices. The earlier
+0.61 % at tt came from a short standard-Vt PMOS stack whose curvature
+matched the NMOS at tt only, and from the bench faults of the design
+review (trim word, loads).
+
+15. A PMOS-starved delta stage tracked tr the wrong way
+=======================================================
+
+A delta stage starved from VPB shrank delta at ff_hot and grew it at
+ss_cold, in the same direction as tr, so the first pulse closed at the low
+end at ff_hot and ran to 6.25 ns at ss_cold. Both delta stages are now
+starved from VNB, with one long-channel inverter between them. The trim
+step then follows only the NMOS half of the TDC LSB.
+
+16. The gain ratio at ff_hot
+============================
+
+With VNB at 40/50 and VPB at 24/50 of VREF (beta 0.83 and 0.75 at tt), the
+vtc bench gave a gain ratio of 0.995 at tt, 0.911 at ss_cold and 1.150 at
+ff_hot, just past the 15 % band. Earlier attempts gave 0.42 at tt (first
+matched build) and 0.992, 0.912 and no pulse at ff_hot (second). The gain
+trim of the architecture's gain-tracking section is the next step.
+
+17. The TDC must see a rising edge at every flop
+================================================
+
+An inverter between each falling tap and its flop, a dummy inverter on each
+rising tap and a matched delay in the clock of the inverted flops give every
+flop the same data edge. A tap inverter copied from the flop's own input
+(hvt, 0.42 um pull-up) took 101 ps, about 2 LSB, on the slow starved fall of
+a tap. A 1 um pfet_01v8 pull-up brought it to 46 to 49 ps. The odd clock
+branch is delayed by a narrow pull-down in its driver, because an inv_1
+against an inv_2 gave 52 ps where 46 were needed. The parity error is
+0.11 LSB at tt with the matched stages but 0.72 LSB at ss_cold, where the
+tap inverter shrinks to 15 ps while the clock delay stays near 32 ps. A fixed
+gate delay in the clock branch cannot follow the tap slope.
+
+18. Clock leaves and flop offsets
+=================================
+
+With inv_2 clock leaves the flop clock edges were about 150 ps, and each
+flop's own clock inverter spread the inner clock by 26 to 46 ps under
+mismatch. Two of 30 mismatch samples had a missing code. inv_4 leaves and
+branch drivers cut the spread to 16 to 27 ps and the misses to zero.
+
+19. The line did not clear from the stage_n resets alone
+========================================================
+
+Resetting only the stage_n outputs left taps 18 to 32 set at a VNB of
+1.40 V. Both stage types now have a reset, which clears the line in about
+0.5 ns and lowered the TDC current.
+
+20. A deck with its own control section ran twice
+=================================================
+
+A whole-converter deck with ``.control ... run`` under ``ngspice -b`` ran
+the transient twice, so every command-bench run cost double. These decks now
+run without ``-b`` and quit at the end of the control block. The power bench
+with the gate-level logic stopped on a clock edge with "timestep too small"
+under trapezoidal integration, and the divider step bench did the same at
+ss_cold with CAL high. Both use Gear integration.
+
+21. A stale code below range
+============================
+
+At 1.40 V the first-build TDC took no sample, so its flops kept their
+start-up word and read 15. The whole-converter benches now count the sample
+edges of every conversion, and anything but one edge is an error.
+
+22. The clock stretcher grew with the drawn wiring
+==================================================
+
+The six long-channel inverters that delay CLK by about 1.5 ns in the
+schematic delayed it by about 3.3 ns in the extracted core, because a few
+femtofarads of wiring on each slow node nearly double its load. CKV was
+then low for only 1.7 ns, V2 and V1 were not restored before the next edge,
+and the second XNOR pulse ran into the next conversion. The stretcher now
+has four stages (CKV high 7.2 ns at tt, extracted). V1 is restored by a
+4 um PMOS, and V2 by a 4 um NMOS of its own on the inverse of CKV, so V2 no
+longer waits for the delta line to clear.
+
+23. Wider resets in the delta line widened the pulse
+====================================================
+
+A first try restored V2 through a 4 um tRISE pull-down (Nb1) and the delta
+line through 4 um resets. The vtc bench at tt then read 7.3 % of span and
+pulses 2.4 ns wider: Nb1 stays on while DL falls and fights the starved
+pull-up of V2, and the reset PMOS of DL fights its starved pull-down while
+the long-channel inverter before it rises slowly. Nb1 and the delta-line
+resets are back at their first sizes, and V2 has a separate reset device
+that is off while CKV is high. The tt figure is then 4.55 % on the extracted
+core.
+
+24. The drawn trim array lengthens delta
+========================================
+
+On the extracted core the pulse at 1.55 V is about 1.9 ns wider at tt than
+on the schematic. The trim switches of DA and DL sit in rows of their own,
+so DA and DL carry long tracks, the spine and about 12 fF of coupling to
+each other. At ss_cold the first pulse at 2.00 V then outlasts CKV. A floor
+plan with the trim array beside the delta line, or fewer units, is the next
+layout step.
+
+25. The drawn wiring doubled the delay of the middle delta stage
+=================================================================
+
+With the first floor plan the extracted core took 1.84 ns from the fall of
+DA to the rise of DB at tt against 0.97 ns on the schematic (vtc_core bench,
+probes on DA, DB and DL): the 0.42/0.8 um pull-up that made this stage slow
+on purpose charged 7 to 10 fF of DB wiring on top of two gates. Its fixed
+delay then depended on the drawing more than on the devices. The pull-up is
+now a plain device, sized on the extracted core by the searched trim words
+of the rail ramp: with 0.5/0.15 um the search at ss_cold ended at word 0
+(tt 28, ff_hot 44); with 0.62/0.15 um it reads 7 at ss_cold, 40 at tt and 50 at
+ff_hot. DB is drawn beside the last driver.
+
+26. Wiring on the trim plates outweighed bit 0
+==============================================
+
+The first floor plan put the trim switches and their capacitors in rows of
+their own, joined net by net through met3 columns left of the rows. Magic's
+extraction gave 19 to 31 fF on every plate, 66 fF on DA and DL and 40 to
+52 fF on the starved source nodes, against 0.55 fF for one unit capacitor,
+so the trim word had no binary weights and its range was set by wiring.
+Columns placed where they add the least track cut this to 3 to 9 fF a
+plate and 33 and 38 fF on DA and DL. Bits 1 to 5 are now two halves, each
+with its own capacitor, and each capacitor sits beside its switch on one
+body tap with the plate joined in li above the diffusion, so a plate has no
+met1, track or column: 0.5 fF for bit 0 up to 1.9 fF for a half of bit 5,
+and 29 and 34 fF on DA and DL.
+With the plates no longer wired, one trim step is 7.6 ps at tt (vtc_core
+bench at words 38 and 22), 0.16 LSB, under the 0.3 to 0.5 LSB of the
+architecture's budget, and the 63 steps span about 10 LSB against the 18 of
+that budget. The searched words still stay inside the range at the three
+corners (note 25), with 7 steps to spare at ss_cold.
+
+27. Loads sized with the drawn wiring
+=====================================
+
+V1 and V2 each carry about 21 fF of drawn wiring. The XNOR's input nets V1B
+and V2B carry 11 to 13 fF, which stretched the lag from the fall of V1 to
+the rise of PWM from 0.49 ns (schematic) to 1.05 ns (extracted). The input
+inverters are three times and the AOI devices twice their first size,
+about 6 fF more on each starved node, and the lag is 0.66 ns. The MOS loads
+were first shortened so that each node kept its schematic total; the gain
+is then set as in note 29.
+
+28. The second pulse no longer reaches PWM
+==========================================
+
+Once V2 had its own reset on the inverse of CKV, V1 and V2 are restored
+within a few tens of picoseconds of each other, and the second XNOR pulse is
+too narrow to cross half the supply at PWM. The ramp's margin run then
+failed its measure of the second fall of PWM at tt. The second pulse is now
+judged by its own two edges, the restore of V1 and of V2, each measured
+explicitly; the margin is the time from the later one to the next clock
+edge.
+
+29. The vtc bench's replica stages ran fast
+===========================================
+
+The vtc bench took the TDC LSB from eight replica stages with the tap
+inverters and D loads of the line but without its wire estimates (2 fF a
+tap, 1 fF a tap inverter output) or the flop behind each odd tap's
+inverter. It read 40.7 ps at tt where the tdc bench reads 47.9 ps, so its
+gain ratio of 1.01 stood against 0.87 codes per LSB fitted to the rail
+ramp's transition levels (0.83 at ss_cold and 0.98 at ff_hot), and the ramp
+missed its end-point stretch by 3.75 LSB. The replica taps now carry the
+line's wire estimates and the odd taps' flop load (48.3 ps at tt), and the
+starved nodes' MOS loads are 15 % larger (V1 about 170 fF, V2 about 147 fF
+with wiring): the vtc bench then reads a gain ratio of 0.97 at tt and 0.92
+at ss_cold on the extracted core, and the rail ramp's fitted gain at tt
+comes within 2 LSB of the end points (end-point error 1.75 LSB).
+
+30. No first pulse at 1.50 V at ff_hot
+======================================
+
+At ff_hot with the reset trim word, the vtc bench on the extracted core sees
+V2 rise 17 ps before V1 falls at 1.50 V, and a pulse of 84 ps at PWM at
+1.55 V, so it prints no figure at that corner. The rail ramp at ff_hot
+still searches a word inside the range and reads code 0 at 1.50 V. The
+smallest first pulse of the budget (0.2 ns at 1.50 V with the searched word)
+is therefore missed at ff_hot, while ss_cold has 1.1 ns there. The spread
+points at the offset between the launch and the sample path of the TDC,
+which moves with the corner against the 16 unsampled stages; this was not
+measured apart.
+
+31. Crossing corners
+====================
+
+``make crossings`` ran the short block benches at ss 0 C 1.71 V (the
+sign-off corner ss_cold), ff 100 C 1.71 V with low R and C (ff_hot_low), ss
+0 C 1.71 V with low R and C (ss_rc_low) and ff 100 C 1.89 V with high R and
+C (ff_rc_high), corners in benches/crossings.toml.
+
+- vtc, drawn core extracted, reset word 38: ss_cold 1.58 % of span, gain ratio 0.92;
+  ff_hot_low 3.45 %, 0.97; ss_rc_low 1.67 %, 0.93; ff_rc_high no first
+  pulse at 1.55 V with the reset word, so no figure (note 30).
+- tdc (run before the drawn core replaced the schematic core; the tdc bench
+  holds no part of the core): parity error 0.72 LSB at ss_cold, 0.16 at
+  ff_hot_low, 0.72 at ss_rc_low and 0.04 at ff_rc_high, against 0.2.
+- divider_step (same earlier run, with the schematic core as the divider's
+  load): ran at all four corners.
+
+The vtc failure at ff_rc_high and the tdc parity at the slow corners are the
+faults of notes 30 and 17, and stay open in signoff/pending.
+
+32. The reset trim word lay below the searched words
+====================================================
+
+On the extracted core the rail ramp searched the words 7 (ss_cold), 40 (tt)
+and 50 (ff_hot), while the logic reset to 38. At tt the vtc bench, which
+runs at the reset word, then saw V1 and V2 cross near 0.8 V at 1.50 V, both
+edges slow at the low rail (about 0.4 V/ns), and the XNOR gave no pulse, so
+the bench printed no figure at tt; 19 of 30 mismatch samples did the same.
+The reset word is now 48, between the tt and ff_hot words: the vtc bench at
+tt reads a first pulse of 0.32 ns at 1.50 V, 3.27 % of span and a gain ratio
+of 0.97. At ff_hot it still finds no pulse at 1.50 V (note 30).
+
+33. Rows still missed and their attempts
+========================================
+
+Figures from the whole CI run of commit 606b9f9 (extracted core, schematic
+divider and TDC) unless a note says otherwise.
+
+- vtc_linearity and vtc_linearity_core: three recorded attempts on the
+  matched devices (note 14); with the drawn core 3.27 % (vtc bench) and
+  3.06 % (vtc_core bench) at tt. No further attempt was made on the
+  extracted core.
+- inl (tt only): 1.20, 1.22 and 1.20 LSB in three rail-ramp runs with the
+  drawn core (notes 25 and 29 and the CI run). None of them was a change
+  aimed at INL; it follows the VTC's own curvature, so fewer than three
+  attempts are recorded for this row.
+- power: 1.32 mW at tt (tdc 0.80, vtc_core 0.33, logic 0.14, divider
+  0.05 mW). No attempt at the power was made in this build.
+- tdc_parity: one attempt (note 17), 0.72 LSB at ss_cold.
+- gain_ratio at ff_hot: no figure (note 30); 0.97 at tt and 0.92 at
+  ss_cold.
+
+A waveform of the rail ramp's margin run at tt and 2.00 V (CI deck of that
+run, rerun with PWM, CKV, V1, V2 and the sample clock written out) shows one
+first pulse of about 2.3 ns, one sample edge about 0.1 ns after the pulse
+ends, the clear after CKV falls, and no second pulse at PWM. It also shows a
+kink in the rise of V2 near 1.0 V, where the XNOR's input inverter switches,
+and V1 kicked to about -0.15 V as CKV falls. Neither was measured further.

@@ -42,7 +42,7 @@ its severity, the fix and the test or run that covers it.
      - serious
      - Stretched conversion clock CKV, one-shot sample clock, code register
        on the next rising edge.
-     - ramp prints ``margin_sample_ckv_ns`` and ``margin_second_edge_ns``
+     - ramp prints ``margin_pulse_ckv_ns`` and ``margin_second_edge_ns``
    * - 4
      - Minimum-size bypass devices carry more than the starving device.
      - serious
@@ -134,3 +134,114 @@ stands.
      - serious
      - See the TDC section of the design notes.
      - tdc bench
+
+3. Review of the first build
+============================
+
+The first transistor build met its function at tt, but its transfer folded
+at ss_cold and ff_hot. Its netlists, benches and open list were read as a
+design review, and the revised plan was checked again by hand. The table
+gives each case, the fix that was built and the bench figure or test that
+covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Four different starving devices in the VTC, the delta line and the
+       TDC. The gain ratio was 2.4 at ss_cold and 0.43 at ff_hot.
+     - serious
+     - One unit finger per polarity everywhere: nfet_01v8 1/1 um and
+       pfet_01v8_lvt 1/0.5 um, repeated as instances.
+     - vtc ``gain_ratio`` at every corner (project row ``gain_ratio``)
+   * - R2
+     - The TDC PMOS bias sat on the wrong side of the tracking rule.
+     - serious
+     - VNB and VPB taken from the bias string at about 0.7 to 0.85 of the
+       VTC's mid-scale overdrive.
+     - vtc ``gain_ratio``; kit device bench prints Vt and current
+   * - R3
+     - MIM loads on V1 and V2 follow the capacitor corner, the TDC's MOS
+       loads do not.
+     - serious
+     - MOS gate loads of the TDC's oxide on V1 and V2.
+     - vtc ``gain_ratio`` at ss_cold and ff_hot
+   * - R4
+     - The transfer folds out of range at both ends.
+     - serious
+     - Launch only while V2 is low; exactly one sample a conversion, with a
+       timeout edge.
+     - ramp over-range points (project rows ``over_range_low`` and
+       ``over_range_high``)
+   * - R5
+     - The flops need more setup for falling data, so odd and even codes
+       alternate in width.
+     - serious
+     - Every flop sees a rising edge through one inverter, with a matched
+       delay in the clock of the inverted taps.
+     - tdc ``parity_error_lsb`` (project row ``tdc_parity``)
+   * - R6
+     - The TDC's missing-code count could fail only on an exact tie.
+     - serious
+     - A code under 0.1 LSB counts as missing; flop offsets included.
+     - tdc ``missing_codes``; unit tests of ``bucvtc.tdc_codes``
+   * - R7
+     - A conversion with no sample repeated the last code.
+     - serious
+     - Each conversion counts its sample edges; anything but one is an
+       error.
+     - ramp, droop; unit tests of the sample count
+   * - R8
+     - The power row passed with the logic left out.
+     - serious
+     - The logic as its Yosys gate-level netlist of kit cells in the power
+       bench, power printed by block.
+     - power ``total_mw`` and one figure a block
+   * - R9
+     - The vtc bench used the wrong trim word and loads, and could not see
+       V2 rising first.
+     - serious
+     - The TDC as its load, the logic's reset word, tf and tr measured with
+       an order check.
+     - vtc bench; unit tests of ``vtc_post``
+   * - R10
+     - The ramp's second-edge margin took the last fall of PWM.
+     - minor
+     - Each edge measured explicitly, the second pulse by the restores of
+       V1 and V2 (design notes 28); a missing one fails.
+     - ramp margin figures
+   * - P1
+     - A late timeout sample reaches the flops while the line clears.
+     - serious
+     - Timeout at least 1.2 ns ahead of CKV's fall; the line clears only
+       after the sample has reached the far end of the tree.
+     - tdc timeout margin; ramp at 2.30 V
+   * - P2
+     - Switching VNS between sense and reference taps settles too slowly
+       for the search.
+     - serious
+     - CAL switches the top of the sense string from VSENSE to VREF.
+     - divider step bench; ramp search at 1.55 and 1.95 V (project row
+       ``trim_agreement``)
+   * - P3
+     - CI with searches in both command benches ran 42 to 70 minutes.
+     - serious
+     - Budget in conversions; droop at the reset word; conversion counts
+       printed.
+     - CI wall time in the README
+   * - P4
+     - A twin line costs 0.17 mW; an inverter alone leaves parity error.
+     - serious
+     - Inverter before the falling taps and a matched clock delay.
+     - tdc ``parity_error_lsb``; power
+   * - P5
+     - A logic that still inverts odd taps reads every code as 15 or 16.
+     - minor
+     - The logic inverts no tap.
+     - logic tests in tests/test_control.py; ramp

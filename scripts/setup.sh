@@ -5,10 +5,11 @@
 set -euo pipefail
 
 # ---- machine tools -----------------------------------------------------------
-# ngspice 45 with its Icarus bridge, Icarus 13 and signoff come with the
-# machine; Debian's own ngspice and iverilog are too old for d_cosim.
+# ngspice 45 with its Icarus bridge, Icarus 13, Yosys, Magic, Netgen and
+# signoff come with the machine; Debian's own ngspice and iverilog are too old
+# for d_cosim.
 missing=()
-for tool in ngspice iverilog vvp signoff make; do
+for tool in ngspice iverilog vvp yosys magic netgen signoff make; do
   command -v "$tool" >/dev/null || missing+=("$tool")
 done
 if [ ${#missing[@]} -gt 0 ]; then
@@ -23,6 +24,6 @@ fi
 [ -n "${PDK_ROOT:-}" ] && [ -d "$PDK_ROOT/sky130A" ] || { echo "setup: PDK_ROOT does not hold sky130A" >&2; exit 1; }
 
 # ---- Python packages -------------------------------------------------------------
-if ! python3 -c "import numpy, pytest, matplotlib" 2>/dev/null; then
-  python3 -m pip install --quiet --disable-pip-version-check numpy pytest matplotlib
+if ! python3 -c "import numpy, pytest, matplotlib, klayout.db" 2>/dev/null; then
+  python3 -m pip install --quiet --disable-pip-version-check numpy pytest matplotlib klayout
 fi

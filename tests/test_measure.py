@@ -382,3 +382,161 @@ def test_read_table_rejects_bad_files(tmp_path, text, message):
 def test_read_table_rejects_a_missing_file(tmp_path):
     with pytest.raises(ValueError, match="does not exist"):
         measure.read_table(str(tmp_path / "absent.dat"), ["a"])
+
+
+# ---- logic levels ----------------------------------------------------------
+
+def test_logic_level_bands():
+    assert measure.logic_level(0.0, 1.8) == 0
+    assert measure.logic_level(0.35, 1.8) == 0
+    assert measure.logic_level(1.45, 1.8) == 1
+    assert measure.logic_level(1.8, 1.8) == 1
+
+
+@pytest.mark.parametrize("volts", [0.9, 0.5, 1.3])
+def test_logic_level_between_the_bands_is_unknown(volts):
+    with pytest.raises(ValueError, match="unknown"):
+        measure.logic_level(volts, 1.8, "CODE[2]")
+
+
+@pytest.mark.parametrize("volts, vdd", [(None, 1.8), (float("nan"), 1.8), ("x", 1.8), (0.0, 0.0)])
+def test_logic_level_rejects_garbled_input(volts, vdd):
+    with pytest.raises(ValueError):
+        measure.logic_level(volts, vdd)
+
+
+# ---- sample count ----------------------------------------------------------
+
+PERIOD = 10e-9
+
+
+def sample_wave(pulses, periods=3, points=3001):
+    """A 1.8 V clock waveform with the given (start, stop) pulses."""
+    times = np.linspace(0.0, periods * PERIOD, points)
+    volts = np.zeros_like(times)
+    for start, stop in pulses:
+        volts[(times >= start) & (times < stop)] = 1.8
+    return times, volts
+
+
+def windows(periods=3):
+    return PERIOD * np.arange(periods + 1)
+
+
+def test_sample_counts_zero_one_and_two_edges():
+    # one sample in the first period, none in the second, two in the third
+    times, volts = sample_wave([(4e-9, 8e-9), (23e-9, 24e-9), (25e-9, 27e-9)])
+    counts = measure.sample_counts(times, volts, 0.9, windows())
+    assert counts.tolist() == [1, 0, 2]
+    with pytest.raises(ValueError, match="conversion 1 sampled 0 times, conversion 2 sampled 2 times"):
+        measure.one_sample_each(counts)
+
+
+def test_sample_counts_each_conversion_once():
+    times, volts = sample_wave([(4e-9, 8e-9), (14e-9, 18e-9), (26e-9, 28e-9)])
+    counts = measure.sample_counts(times, volts, 0.9, windows())
+    assert counts.tolist() == [1, 1, 1]
+    assert measure.one_sample_each(counts) == 3
+
+
+def test_sample_counts_take_rising_edges_only():
+    # a pulse high across a window boundary counts in the window where it rose
+    times, volts = sample_wave([(8e-9, 13e-9), (24e-9, 26e-9)])
+    assert measure.sample_counts(times, volts, 0.9, windows()).tolist() == [1, 0, 1]
+    assert measure.sample_counts(times, 1.8 - volts, 0.9, windows()).tolist() == [0, 1, 1]
+
+
+def test_sample_counts_use_the_threshold():
+    times, volts = sample_wave([(4e-9, 8e-9)])
+    volts = volts * 0.4                                   # a runt reaching 0.72 V
+    assert measure.sample_counts(times, volts, 0.9, windows()).tolist() == [0, 0, 0]
+    assert measure.sample_counts(times, volts, 0.5, windows()).tolist() == [1, 0, 0]
+
+
+@pytest.mark.parametrize("call", [
+    lambda: measure.sample_counts([], [], 0.9, windows()),
+    lambda: measure.sample_counts([0, 1e-9], [0.0], 0.9, [0, 1e-9]),
+    lambda: measure.sample_counts([0, 1e-9, 0.5e-9], [0, 1, 0], 0.9, [0, 0.5e-9]),
+    lambda: measure.sample_counts([0, 1e-9], [0, float("nan")], 0.9, [0, 1e-9]),
+    lambda: measure.sample_counts(*sample_wave([]), 0.9, windows(4)),
+    lambda: measure.sample_counts(*sample_wave([]), 0.9, windows()[::-1]),
+    lambda: measure.one_sample_each([]),
+    lambda: measure.one_sample_each(None),
+])
+def test_sample_count_rejects_bad_input(call):
+    with pytest.raises(ValueError):
+        call()
+
+
+# ---- trim words and clipping -----------------------------------------------
+
+def test_word_steps_known_answer_in_both_orders():
+    assert measure.word_steps(30, 31) == 1
+    assert measure.word_steps(31, 30) == 1
+    assert measure.word_steps(40, 37) == 3
+    assert measure.word_steps(22, 22) == 0
+
+
+@pytest.mark.parametrize("first, second", [(64, 3), (-1, 3), (2.5, 3), (None, 3), ("x", 3), (float("nan"), 1)])
+def test_word_steps_rejects_bad_words(first, second):
+    with pytest.raises(ValueError):
+        measure.word_steps(first, second)
+    with pytest.raises(ValueError):
+        measure.word_steps(second, first)
+
+
+def test_words_at_end():
+    assert measure.words_at_end([30, 31]) == 0
+    assert measure.words_at_end([0, 31]) == 1
+    assert measure.words_at_end([31, 63]) == 1
+    assert measure.words_at_end([63, 0]) == 2
+    with pytest.raises(ValueError):
+        measure.words_at_end([12, 70])
+
+
+def test_clipped_codes():
+    assert measure.clipped_codes([1, 15, 30]) == 0
+    assert measure.clipped_codes([0, 15, 30]) == 1
+    assert measure.clipped_codes([1, 15, 31]) == 1
+    assert measure.clipped_codes([31, 0, 0]) == 3
+    with pytest.raises(ValueError):
+        measure.clipped_codes([1, 32])
+    with pytest.raises(ValueError):
+        measure.clipped_codes([])
+
+
+# ---- ramp step limit -------------------------------------------------------
+
+def test_missing_codes_accepts_half_lsb_steps_built_by_arange():
+    volts = 1.50 + (measure.LSB / 2) * np.arange(81)
+    assert measure.missing_codes(volts, measure.ideal_code(volts)) == 0
+
+
+def test_missing_codes_refuses_a_step_just_over_half_an_lsb():
+    volts = 1.50 + (0.51 * measure.LSB) * np.arange(80)
+    with pytest.raises(ValueError, match="coarser than half an LSB"):
+        measure.missing_codes(volts, measure.ideal_code(volts))
+
+
+# ---- rest margin: later restore of V1 and V2 to the next clock edge ------------
+
+def test_rest_margin_takes_the_later_restore_in_either_order():
+    # conversion from 10 ns, next edge at 20 ns; restores at 17.5 and 18.5 ns
+    assert measure.rest_margin_ns(17.5e-9, 18.5e-9, 20e-9, 10e-9) == pytest.approx(1.5)
+    assert measure.rest_margin_ns(18.5e-9, 17.5e-9, 20e-9, 10e-9) == pytest.approx(1.5)
+
+
+def test_rest_margin_is_negative_past_the_next_edge():
+    assert measure.rest_margin_ns(17.5e-9, 20.4e-9, 20e-9, 10e-9) == pytest.approx(-0.4)
+
+
+@pytest.mark.parametrize("v1, v2, edge, start", [
+    (None, 18e-9, 20e-9, 10e-9),          # a restore that was not measured
+    (17e-9, "x", 20e-9, 10e-9),           # a garbled value
+    (float("nan"), 18e-9, 20e-9, 10e-9),
+    (9e-9, 18e-9, 20e-9, 10e-9),          # an edge of the conversion before
+    (17e-9, 18e-9, 10e-9, 20e-9),         # next edge and start swapped
+])
+def test_rest_margin_rejects_missing_or_wrong_edges(v1, v2, edge, start):
+    with pytest.raises(ValueError):
+        measure.rest_margin_ns(v1, v2, edge, start)

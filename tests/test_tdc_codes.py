@@ -1,5 +1,5 @@
 # ============================================================================
-# test_tdc_codes.py    tests of the TDC code-width measurement
+# test_tdc_codes.py    tests of the TDC measurements and checks
 # ============================================================================
 
 import os
@@ -14,141 +14,137 @@ from bucvtc import tdc_codes
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 POST = os.path.join(ROOT, "benches", "tdc_post.py")
 
-LSB    = 56e-12
-START  = 2.0e-9
-SAMPLE = 3.0e-9
+LSB   = 56e-12
+START = 2.0e-9
+CLOCK = 4.0e-9
+VDD   = 1.8
 
 
 # ---- synthetic runs ----------------------------------------------------------
 
-def uniform_taps(widths=None):
-    widths = np.full(31, LSB) if widths is None else np.asarray(widths)
+def line(widths=None):
+    widths = np.full(31, LSB) if widths is None else np.asarray(widths, dtype=float)
     return START + np.concatenate(([0.0], np.cumsum(widths)))
 
 
-def log_text(taps, clocks, rise=(30e-12,) * 4, fall=(30e-12,) * 4, vhalf=0.9,
-             levels=None, drop=(), replace=None):
-    """ngspice-style log of one tdc bench run."""
+def levels(ones):
+    return np.where(np.arange(32) < ones, VDD, 0.0)
+
+
+def sample_table(path, edges):
+    """wrdata table of a sample clock root with the given number of rising edges."""
+    time = np.linspace(0, 10e-9, 401)
+    value = np.zeros_like(time)
+    for edge in range(edges):
+        value[(time > (2 + 3 * edge) * 1e-9) & (time < (3 + 3 * edge) * 1e-9)] = VDD
+    np.savetxt(path, np.column_stack([time, value]), fmt="%.6e")
+
+
+def run_folder(folder, data=None, clocks=None, mid_ones=16, full_ones=32, none_ones=0,
+               short_ones=0, edges=None, drop=(), replace=None):
+    """Run folder of one tdc bench run: its log and its sample tables."""
+    data = line() if data is None else np.asarray(data)
+    clocks = np.full(32, CLOCK) if clocks is None else np.asarray(clocks)
+    # the launched run clocks the flops so that exactly mid_ones decide in time
+    mid_clocks = clocks - CLOCK + (data[mid_ones - 1] + data[mid_ones]) / 2
+    series = {
+        "tap": data - 0.1e-9, "clear": np.full(32, 8.2e-9) + np.arange(32) * 1e-12,
+        "data": data, "clock": clocks, "full": levels(full_ones),
+        "clock_mid": mid_clocks, "mid": levels(mid_ones), "late": levels(mid_ones),
+        "short": levels(short_ones), "none": levels(none_ones),
+    }
+    scalars = {
+        "vhalf": VDD / 2, "pwm_rise": 1.5e-9, "timeout_root": 4.3e-9, "timeout_far": 4.5e-9,
+        "ckv_fall": 7.8e-9, "ckv_next": 10.3e-9, "leaf_even": 4.45e-9, "leaf_odd": 4.5e-9,
+        "tdc_current": -2.0e-4, "launch_late": 1e-8, "short_launch": 1.79,
+        "none_launch": 7e-3, "none_v2d": 1.51e-9, "none_pwm": 1.50e-9,
+    }
     lines = []
-    for k, value in enumerate(taps, start=1):
-        lines.append(f"tap{k}                =  {value:.6e}")
-    for k, value in enumerate(clocks, start=1):
-        lines.append(f"clk{k}                =  {value:.6e}")
-    if levels is None:
-        decisions = np.asarray(taps) - np.asarray(clocks) + tdc_codes.tap_offsets(rise, fall)
-        passed = decisions < 0
-        odd = np.arange(1, 33) % 2 == 1
-        levels = np.where(passed != odd, 2 * vhalf, 0.0)
-    for k, value in enumerate(levels, start=1):
-        lines.append(f"q{k}                  =  {value:.6e}")
-    for k in range(1, 33):
-        lines.append(f"clear{k}              =  {7.8e-9 + k * 1e-13:.6e}")
-    lines.append("ckv_fall            =  7.550000e-09")
-    lines.append("launch_after        =  1.0e-05")
-    lines.append("sample_after        =  3.0e-04")
-    lines.append(f"vhalf = {vhalf:.6e}")
-    clock = 0.9e-9
-    lines.append(f"rep_clk             =  {clock:.6e}")
-    for r, value in enumerate(rise, start=1):
-        lines.append(f"rep_dr{r}             =  {clock - value:.6e}")
-    for r, value in enumerate(fall, start=1):
-        lines.append(f"rep_df{r}             =  {clock - value:.6e}")
-    for sense in "rf":
-        for r in range(1, 5):
-            lines.append(f"rep_bracket_{sense}{r} = 1.000000e+00")
-            lines.append(f"rep_span_{sense}{r} = 4.394531e-13")
+    for prefix, values in series.items():
+        for k, value in enumerate(values, start=1):
+            lines.append(f"{prefix}{k}              =  {value:.6e}")
+    for k in range(1, 33, 2):
+        lines.append(f"dpin{k}             =  {data[k - 1] - 0.05e-9:.6e}")
+    for name, value in scalars.items():
+        lines.append(f"{name}              =  {value:.6e}")
     text = "\n".join(line for line in lines if line.split()[0] not in drop) + "\n"
-    if replace:
-        for old, new in replace.items():
-            text = text.replace(old, new)
-    return text
+    for old, new in (replace or {}).items():
+        text = text.replace(old, new)
+    (folder / "run.log").write_text(text)
+
+    edges = edges or {}
+    for run in ("timeout", "launched", "short", "unlaunched"):
+        if run in drop:
+            continue
+        sample_table(folder / f"sample_{run}.txt", edges.get(run, 1))
 
 
-def widths_of(text):
-    figures = tdc_codes.read_log(text)
-    rise, fall = tdc_codes.replica_setups(figures)
-    decisions = tdc_codes.decision_times(tdc_codes.tap_arrivals(figures),
-                                         tdc_codes.clock_arrivals(figures),
-                                         tdc_codes.tap_offsets(rise, fall))
-    return tdc_codes.code_widths(decisions)
+def run_post(folder):
+    env = dict(os.environ, SIGNOFF_DIR=str(folder))
+    return subprocess.run([sys.executable, POST], env=env, capture_output=True, text=True)
 
 
 # ---- code widths -------------------------------------------------------------
 
 def test_uniform_line_gives_lsb_and_no_dnl():
-    widths = widths_of(log_text(uniform_taps(), np.full(32, SAMPLE)))
-    assert tdc_codes.lsb(widths) == pytest.approx(56e-12, rel=1e-4)
-    assert tdc_codes.dnl_lsb(widths) == pytest.approx(0.0, abs=1e-3)
+    widths = tdc_codes.code_widths(tdc_codes.decisions(line(), np.full(32, CLOCK)))
+    assert tdc_codes.lsb(widths) == pytest.approx(56e-12, rel=1e-6)
+    assert tdc_codes.dnl_lsb(widths) == pytest.approx(0.0, abs=1e-6)
     assert tdc_codes.missing_codes(widths) == 0
+    assert tdc_codes.parity_error_lsb(widths) == pytest.approx(0.0, abs=1e-6)
 
 
 def test_one_slow_stage():
     widths = np.full(31, LSB)
     widths[9] = 2 * LSB
-    measured = widths_of(log_text(uniform_taps(widths), np.full(32, SAMPLE)))
-    mean = (30 + 2) * LSB / 31
-    assert tdc_codes.lsb(measured) == pytest.approx(mean, rel=1e-4)
-    assert tdc_codes.dnl_lsb(measured) == pytest.approx(2 * LSB / mean - 1, rel=1e-3)
-    assert tdc_codes.dnl_lsb(measured) == pytest.approx(0.9375, rel=1e-3)
+    measured = tdc_codes.code_widths(line(widths))
+    mean = 32 * LSB / 31
+    assert tdc_codes.lsb(measured) == pytest.approx(mean, rel=1e-6)
+    assert tdc_codes.dnl_lsb(measured) == pytest.approx(2 * LSB / mean - 1, rel=1e-6)
 
 
-def test_swapped_taps_give_a_missing_code():
-    taps = uniform_taps()
-    taps[[9, 10]] = taps[[10, 9]]
-    widths = widths_of(log_text(taps, np.full(32, SAMPLE)))
-    assert tdc_codes.missing_codes(widths) == 1
-    assert tdc_codes.lsb(widths) == pytest.approx(LSB, rel=1e-4)
+def test_clock_and_data_enter_with_their_signs():
+    assert tdc_codes.decisions([1.0e-9, 1.1e-9, 1.2e-9], [1.1e-9, 1.1e-9, 1.0e-9]) == \
+        pytest.approx([-0.1e-9, 0.0, 0.2e-9], abs=1e-18)
+    # a late clock on the upper half narrows the code at the boundary
+    clocks = np.full(32, CLOCK)
+    clocks[16:] += 20e-12
+    widths = tdc_codes.line_widths(tdc_codes.decisions(line(), clocks))
+    assert widths[15] == pytest.approx(LSB - 20e-12, abs=1e-16)
+
+
+def test_narrow_code_counts_as_missing():
+    for narrow, missing in ((0.05, 1), (0.15, 0)):
+        widths = np.full(31, LSB)
+        widths[12] = narrow * LSB
+        widths[13] = (2 - narrow) * LSB
+        measured = tdc_codes.code_widths(line(widths))
+        assert tdc_codes.missing_codes(measured) == missing
+
+
+def test_swapped_taps_make_a_bubble_not_a_missing_code():
+    decisions = line()
+    decisions[[9, 10]] = decisions[[10, 9]]
+    assert tdc_codes.bubbles(decisions) == 1
+    assert tdc_codes.missing_codes(tdc_codes.code_widths(decisions)) == 0
+    assert tdc_codes.line_widths(decisions)[9] == pytest.approx(-LSB, rel=1e-6)
 
 
 def test_dnl_picks_the_worst_in_either_order():
     wide_first = np.full(31, LSB)
     wide_first[3], wide_first[20] = 1.5 * LSB, 0.2 * LSB
-    narrow_first = np.full(31, LSB)
-    narrow_first[3], narrow_first[20] = 0.2 * LSB, 1.5 * LSB
+    narrow_first = wide_first[::-1].copy()
     for widths in (wide_first, narrow_first):
-        mean = widths.mean()
-        assert tdc_codes.dnl_lsb(widths) == pytest.approx(1 - 0.2 * LSB / mean, rel=1e-6)
+        assert tdc_codes.dnl_lsb(widths) == pytest.approx(1 - 0.2 * LSB / widths.mean(), rel=1e-6)
 
 
-def test_clock_arrival_and_offset_enter_with_their_signs():
-    decisions = tdc_codes.decision_times([1.0e-9, 1.1e-9, 1.2e-9],
-                                         [1.1e-9, 1.1e-9, 1.0e-9],
-                                         [30e-12, 0.0, 10e-12])
-    assert decisions == pytest.approx([-70e-12, 0.0, 210e-12], abs=1e-15)
-
-
-def test_late_clock_branch_narrows_the_code_before_it():
-    clocks = np.full(32, SAMPLE)
-    clocks[16:] += 20e-12
-    widths = widths_of(log_text(uniform_taps(), clocks))
-    assert widths[15] == pytest.approx(LSB - 20e-12, abs=1e-15)
-    assert tdc_codes.clock_skew(clocks) == pytest.approx(20e-12, abs=1e-15)
-
-
-def test_odd_taps_take_the_falling_offsets():
-    offsets = tdc_codes.tap_offsets([1, 2, 3, 4], [10, 20, 30, 40])
-    assert list(offsets[:10]) == [10, 1, 20, 2, 30, 3, 40, 4, 10, 1]
-
-
-def test_setup_difference_alternates_the_widths():
-    # falling data needs 20 ps more setup, so odd-to-even codes narrow
-    widths = widths_of(log_text(uniform_taps(), np.full(32, SAMPLE),
-                                rise=(30e-12,) * 4, fall=(50e-12,) * 4))
-    assert widths[0] == pytest.approx(LSB - 20e-12, abs=1e-15)
-    assert widths[1] == pytest.approx(LSB + 20e-12, abs=1e-15)
-    mean = (16 * 36 + 15 * 76) / 31
-    assert tdc_codes.dnl_lsb(widths) == pytest.approx(76 / mean - 1, rel=1e-3)
-
-
-def test_large_setup_difference_makes_bubbles_that_a_count_absorbs():
-    widths = widths_of(log_text(uniform_taps(), np.full(32, SAMPLE),
-                                rise=(30e-12,) * 4, fall=(100e-12,) * 4))
-    assert tdc_codes.missing_codes(widths) == 16
-    decisions = START + np.arange(32) * LSB + tdc_codes.tap_offsets([30e-12] * 4,
-                                                                    [100e-12] * 4)
-    counted = tdc_codes.count_widths(decisions)
-    assert tdc_codes.missing_codes(counted) == 0
-    assert counted[0] == pytest.approx(14e-12, abs=1e-15)
+def test_parity_error_is_the_full_odd_even_difference():
+    odd_wide = np.where(np.arange(31) % 2 == 0, 1.1 * LSB, 0.9 * LSB)
+    even_wide = np.where(np.arange(31) % 2 == 0, 0.9 * LSB, 1.1 * LSB)
+    for widths in (odd_wide, even_wide):
+        assert tdc_codes.parity_error_lsb(widths) == pytest.approx(0.2 / widths.mean() * LSB,
+                                                                  rel=1e-6)
+    assert tdc_codes.parity_error_lsb(odd_wide) == pytest.approx(0.2 / (1 + 0.1 / 31), rel=1e-6)
 
 
 def test_reversed_line_fails():
@@ -156,97 +152,147 @@ def test_reversed_line_fails():
         tdc_codes.lsb(np.full(31, -LSB))
 
 
-# ---- cross-checks ------------------------------------------------------------
+# ---- sample clock ------------------------------------------------------------
 
-def test_captured_word_agrees_with_decisions():
-    taps = uniform_taps()
-    figures = tdc_codes.read_log(log_text(taps, np.full(32, SAMPLE)))
-    decisions = tdc_codes.decision_times(taps, np.full(32, SAMPLE),
-                                         tdc_codes.tap_offsets([30e-12] * 4, [30e-12] * 4))
-    passed = tdc_codes.check_capture(decisions, tdc_codes.captured_levels(figures), 0.9)
-    assert passed == int(np.count_nonzero(decisions < 0))
-    assert 10 < passed < 32
-
-
-def test_captured_word_that_disagrees_fails():
-    taps = uniform_taps()
-    decisions = taps - SAMPLE + 30e-12
-    levels = np.where(np.arange(1, 33) % 2 == 1, 1.8, 0.0)    # idle word
-    with pytest.raises(ValueError, match="flop 1 captured not passed"):
-        tdc_codes.check_capture(decisions, levels, 0.9)
+def test_skew_is_taken_within_each_parity():
+    clocks = np.where(np.arange(32) % 2 == 0, CLOCK + 40e-12, CLOCK)
+    clocks[5] += 3e-12                          # tap 6, even
+    clocks[30] -= 2e-12                         # tap 31, odd
+    assert tdc_codes.clock_skew(clocks) == pytest.approx(3e-12, abs=1e-16)
+    assert tdc_codes.odd_clock_delay(clocks) == pytest.approx(40e-12 - 2e-12 / 16 - 3e-12 / 16,
+                                                              abs=1e-16)
+    assert tdc_codes.odd_clock_delay(clocks[::-1]) < 0
 
 
-def test_latch_set_again_fails():
-    text = log_text(uniform_taps(), np.full(32, SAMPLE),
-                    replace={"launch_after        =  1.0e-05": "launch_after = 1.79"})
-    with pytest.raises(ValueError, match="launch latch"):
-        tdc_codes.check_reset(tdc_codes.read_log(text))
+def test_rising_edges_zero_one_two():
+    ramp = np.array([0.0, 0.5, 1.0, 1.8, 1.8, 0.2])
+    assert tdc_codes.rising_edges(np.zeros(10), 0.9) == 0
+    assert tdc_codes.rising_edges(ramp, 0.9) == 1
+    assert tdc_codes.rising_edges(np.concatenate([ramp, ramp]), 0.9) == 2
+    assert tdc_codes.rising_edges(np.full(10, 1.8), 0.9) == 0
+
+
+def test_rising_edges_of_garbled_waveform_fail():
+    with pytest.raises(ValueError, match="not finite"):
+        tdc_codes.rising_edges([0.0, np.nan, 1.8], 0.9)
+    with pytest.raises(ValueError, match="two points"):
+        tdc_codes.rising_edges([1.8], 0.9)
+
+
+def test_sample_edges_from_a_table(tmp_path):
+    sample_table(tmp_path / "two.txt", 2)
+    assert tdc_codes.sample_edges(str(tmp_path / "two.txt"), 0.9) == 2
+    with pytest.raises(ValueError, match="does not exist"):
+        tdc_codes.sample_edges(str(tmp_path / "none.txt"), 0.9)
+    (tmp_path / "bad.txt").write_text("0 0\n1e-9 zero\n")
+    with pytest.raises(ValueError, match="not a"):
+        tdc_codes.sample_edges(str(tmp_path / "bad.txt"), 0.9)
+
+
+# ---- captured words ----------------------------------------------------------
+
+def test_offset_window_of_a_consistent_word():
+    data = line()
+    clocks = np.full(32, (data[9] + data[10]) / 2)
+    low, high = tdc_codes.offset_window(data, clocks, levels(10), VDD / 2)
+    assert low == pytest.approx(-LSB / 2, abs=1e-16)
+    assert high == pytest.approx(LSB / 2, abs=1e-16)
+    assert tdc_codes.count(levels(10), VDD / 2) == 10
+
+
+def test_offset_window_of_a_word_against_the_decisions_fails():
+    data = line()
+    clocks = np.full(32, (data[9] + data[10]) / 2)
+    word = levels(10)
+    word[[3, 12]] = word[[12, 3]]
+    with pytest.raises(ValueError, match="fits no common latch offset"):
+        tdc_codes.offset_window(data, clocks, word, VDD / 2)
 
 
 def test_line_clear_time():
-    figures = tdc_codes.read_log(log_text(uniform_taps(), np.full(32, SAMPLE)))
-    assert tdc_codes.line_clear(figures) == pytest.approx(0.25e-9 + 32e-13, abs=1e-15)
+    clears = np.full(32, 8.0e-9)
+    clears[20] = 8.3e-9
+    assert tdc_codes.line_clear(clears, 7.8e-9) == pytest.approx(0.5e-9, abs=1e-15)
+    clears[4] = 7.7e-9
+    with pytest.raises(ValueError, match="tap 5 went back"):
+        tdc_codes.line_clear(clears, 7.8e-9)
 
 
-# ---- bad logs ----------------------------------------------------------------
+# ---- log reading -------------------------------------------------------------
 
-def test_missing_tap_fails():
-    text = log_text(uniform_taps(), np.full(32, SAMPLE), drop=("tap17",))
-    with pytest.raises(ValueError, match="missing tap17"):
-        tdc_codes.tap_arrivals(tdc_codes.read_log(text))
-
-
-def test_missing_clock_fails():
-    text = log_text(uniform_taps(), np.full(32, SAMPLE), drop=("clk32",))
-    with pytest.raises(ValueError, match="missing clk32"):
-        tdc_codes.clock_arrivals(tdc_codes.read_log(text))
-
-
-def test_garbled_tap_fails():
-    text = log_text(uniform_taps(), np.full(32, SAMPLE))
-    text = text.replace("tap5                =  2.224000e-09", "tap5                =  2.2x4e-09")
-    with pytest.raises(ValueError, match="not a number: tap5"):
-        tdc_codes.tap_arrivals(tdc_codes.read_log(text))
-
-
-def test_unbracketed_replica_fails():
-    text = log_text(uniform_taps(), np.full(32, SAMPLE),
-                    replace={"rep_bracket_f3 = 1.000000e+00": "rep_bracket_f3 = 0.000000e+00"})
-    with pytest.raises(ValueError, match="f3"):
-        tdc_codes.replica_setups(tdc_codes.read_log(text))
-
-
-def test_empty_log_fails():
-    with pytest.raises(ValueError, match="missing tap1"):
-        tdc_codes.tap_arrivals(tdc_codes.read_log(""))
-    with pytest.raises(ValueError, match="missing"):
-        tdc_codes.read_log(None)
+def test_missing_and_garbled_figures_fail(tmp_path):
+    run_folder(tmp_path, drop=("data17",))
+    with pytest.raises(ValueError, match="missing data17"):
+        tdc_codes.read_series((tmp_path / "run.log").read_text(), ["data"])
+    run_folder(tmp_path, replace={"clock5              =  4.000000e-09":
+                                  "clock5              =  4.0x0e-09"})
+    with pytest.raises(ValueError, match="not a number: clock5"):
+        tdc_codes.read_series((tmp_path / "run.log").read_text(), ["clock"])
 
 
 # ---- post script -------------------------------------------------------------
 
-def run_post(folder):
-    env = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, POST], env=env, capture_output=True, text=True)
-
-
 def test_post_prints_figures(tmp_path):
-    (tmp_path / "run.log").write_text(log_text(uniform_taps(), np.full(32, SAMPLE)))
+    clocks = np.where(np.arange(32) % 2 == 0, CLOCK + 5e-12, CLOCK)
+    run_folder(tmp_path, clocks=clocks)
     result = run_post(tmp_path)
     assert result.returncode == 0, result.stderr
-    figures = tdc_codes.read_log(result.stdout)
-    assert float(figures["lsb_ps"]) == pytest.approx(56.0, rel=1e-3)
-    assert float(figures["dnl_lsb"]) == pytest.approx(0.0, abs=1e-3)
-    assert figures["missing_codes"] == "0"
+    figures = tdc_codes.read_figures(result.stdout, ["lsb_ps", "missing_codes",
+                                                     "parity_error_lsb", "code_launched",
+                                                     "timeout_margin_ns", "line_clear_ns",
+                                                     "tdc_current_ua", "odd_clock_delay_ps"])
+    # odd decisions 5 ps earlier: widths of 61 ps from odd taps, 51 ps from even
+    mean = (16 * 61 + 15 * 51) / 31
+    assert figures["lsb_ps"] == pytest.approx(mean, rel=1e-3)
+    assert figures["missing_codes"] == 0
+    assert figures["parity_error_lsb"] == pytest.approx(10 / mean, rel=2e-3)
+    assert figures["odd_clock_delay_ps"] == pytest.approx(5.0, rel=1e-3)
+    assert figures["code_launched"] == 16
+    assert figures["timeout_margin_ns"] == pytest.approx(3.3, rel=1e-3)
+    assert figures["line_clear_ns"] == pytest.approx(0.431, rel=1e-3)
+    assert figures["tdc_current_ua"] == pytest.approx(200.0, rel=1e-3)
 
 
-def test_post_fails_on_a_missing_clock(tmp_path):
-    (tmp_path / "run.log").write_text(
-        log_text(uniform_taps(), np.full(32, SAMPLE), drop=("clk9",)))
+def test_post_fails_on_a_second_sample(tmp_path):
+    run_folder(tmp_path, edges={"launched": 2})
     result = run_post(tmp_path)
     assert result.returncode != 0
-    assert "missing clk9" in result.stderr
+    assert "rose 2 times in the launched" in result.stderr
     assert "lsb_ps" not in result.stdout
+
+
+def test_post_fails_on_a_missing_sample(tmp_path):
+    run_folder(tmp_path, edges={"unlaunched": 0})
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "rose 0 times in the unlaunched" in result.stderr
+
+
+def test_post_fails_when_nothing_launched_reads_ones(tmp_path):
+    run_folder(tmp_path, none_ones=3)
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "unlaunched conversion read 3 ones" in result.stderr
+
+
+def test_post_fails_when_the_timeout_reads_short(tmp_path):
+    run_folder(tmp_path, full_ones=31)
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "timeout conversion read 31 ones" in result.stderr
+
+
+def test_post_fails_on_a_missing_figure_or_table(tmp_path):
+    run_folder(tmp_path, drop=("clock_mid9",))
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "missing clock_mid9" in result.stderr
+
+    run_folder(tmp_path, drop=("short",))
+    (tmp_path / "sample_short.txt").unlink(missing_ok=True)
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "sample_short.txt does not exist" in result.stderr
 
 
 def test_post_fails_without_a_log(tmp_path):

@@ -8,66 +8,84 @@ turns the divided rail into the width of one pulse: a current-starved
 inverter's falling delay shrinks with the rail while a second one's rising
 delay grows, and their difference plus a trimmed delay (delta) is the width
 of the first XNOR pulse. A 32-stage delay-line TDC counts that width, and the
-count of ones in its thermometer is the code.
+count of ones in its thermometer is the code. Every starving device is one of
+two unit fingers (nfet_01v8 1/1 um, pfet_01v8_lvt 1/0.5 um), shared by the VTC,
+the delta line and the TDC, so the VTC gain and the TDC LSB move together over
+the corners.
 
 ## Block diagram
 
 ```
-            +-----------+  VNS VPS  +--------------------------------+  PWM   +-----------------+  T[32:1]  +----------------+
- VSENSE --->|  divider  |---------->|            vtc_core            |------->|       tdc       |---------->| bucvtc_control |---> CODE[4:0]
- VREF ----->| res_high_po|  VNB VPB |  clock stretcher -> CKV        |  CKV   |  launch latch   |           |  thermometer   |---> OVER
- CAL ------>|  + MIM     |--+------>|  starved_fall (tf)             |  CKVB  |  16 + 32 stages |           |  register,     |
-            +-----------+   |       |  rise_path (delta, trim, tr)   |------->|  32 dfxtp_1     |           |  ones count,   |
-                            |       |  pulse_former (XNOR)           |        |  one-shot clock |           |  trim register |
- CLK ------------------------------>|                                |        +-----------------+           +----------------+
-                            |       +--------------------------------+                ^                           |
-                            +-------------------------------------------------------+  |          TRIM[5:0], CAL  |
-                                                                                       +---------------------------+
+            +------------+  VNS VPS  +-------------------------------+  PWM V2D  +------------------+  T[32:1]  +----------------+
+ VSENSE --->|  divider   |---------->|           vtc_core            |---------->|       tdc        |---------->| bucvtc_control |---> CODE[4:0]
+ VREF ----->| input      |  VNB VPB  |  clock stretcher -> CKV       |  CKV CKVB |  launch latch    |           |  thermometer   |---> OVER
+ CAL ------>| select,    |---------->|  starved_fall (tf)            |---------->|  (only while V2  |           |  register,     |
+            | res_high_po|     |     |  rise_path (delta, trim, tr)  |           |  is low), 16 + 32|           |  ones count,   |
+            | + MIM      |     |     |  pulse_former (XNOR, V2D)     |           |  stages, one     |           |  trim search   |
+            +------------+     |     +-------------------------------+           |  sample a        |           +----------------+
+ CLK ----------------------------------->  (drawn, extracted)                    |  conversion,     |                  |
+                               +------------------------------------------------>|  32 dfxtp_1      |   TRIM[5:0], CAL |
+                                                                                  +------------------+<-----------------+
 ```
 
 ## Results
 
-The table gives the figures of the last `signoff run` (in `.ci/run` on a
-clean clone), on the schematic (no block is drawn yet). A figure from the whole converter
-comes from the ramp or droop bench; the logic ran in Icarus through
-ngspice's d_cosim. Unmet figures are in `signoff/pending`.
+The table gives the figures of the last `signoff run` of `.ci/run` on a clean
+clone. Converter figures come from transistor benches with the drawn VTC
+core's extraction in place of its schematic; the divider, the TDC and the
+logic's kit cells are schematic. Figures not met are in `signoff/pending`,
+with their reasons.
 
-| Row | Limit | tt | ss_cold | ff_hot | Bench |
+Run: `.ci/run` on a clean clone of commit 606b9f9, 2026-12-24, SIGNOFF OPEN
+for both configurations (every failing item is in `signoff/pending`). The
+converter rows run at the searched trim word (7 at ss_cold, 40 at tt, 50 at
+ff_hot); the vtc, droop and vtc_core benches at the logic's reset word, 48.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Largest code error (function_typical) | at most 2 LSB | 1 LSB | | | ramp |
-| Code reversals (monotonic) | 0 | 0 | 4 | 2 | ramp |
-| Missing codes 1.55 to 1.95 V | 0 | 1 | 17 | 16 | ramp |
-| End-point error | at most 5 LSB | 0.125 LSB | 8.1 LSB | 9.4 LSB | ramp |
-| INL | at most 1 LSB | 0.74 LSB | | | ramp |
-| VTC linearity | at most 2 % of span | 0.61 % | 18.6 % | 27.2 % | vtc |
-| VTC linearity, 30 mismatch samples | at most 2 % of span | 1.98 % (worst) | | | vtc |
-| One starved inverter over the VTC (stretch) | at least 3 | 16.4 | 0.60 | 0.31 | vtc |
-| TDC missing codes, 30 mismatch samples | 0 | 0 | | | tdc |
-| Sine codes against the DC transfer | at most 1 LSB | 0 LSB | not measured | 0 LSB | droop |
-| First code after a 100 mV droop | at most 1 LSB | 0 LSB | not measured | 0 LSB | droop |
-| Power at 100 MS/s, logic not included | at most 0.8 mW | 0.77 mW | | | power |
+| monotonic (code reversals) | 0 | 0 | 0 | 0 | met |
+| missing_codes | 0 | 0 | 0 | 0 | met |
+| endpoint | at most 5 LSB | 1.75 | 0.75 | 3.25 | met |
+| endpoint_stretch (stretch) | at most 3 LSB | 1.75 | 0.75 | 3.25 | missed at ff_hot |
+| inl (tt only) | at most 1 LSB | 1.20 | | | open |
+| function_typical (tt only) | at most 2 LSB | 2 | | | met |
+| function_corners | at most 5 LSB | 2 | 2 | 4 | met |
+| sine_aperture | at most 1 LSB | 1 | 1 | 1 | met |
+| droop_response | at most 1 LSB | 0 | 1 | 0 | met |
+| power (tt only) | at most 0.8 mW | 1.32 | | | open: tdc 0.80, vtc_core 0.33, logic 0.14, divider 0.05 mW |
+| vtc_linearity | at most 2 % of span | 3.27 | 1.62 | no pulse at 1.50 V | open |
+| vtc_linearity_mismatch (30 samples, tt) | at most 2 % of span | worst 3.46, 2 samples no pulse | | | open |
+| tdc_missing_codes_mismatch (30 samples, tt) | 0 | 0 in every sample | | | met |
+| gain_ratio (own row) | 0.85 to 1.15 | 0.974 | 0.922 | no pulse at 1.50 V | open |
+| tdc_parity (own row) | at most 0.2 LSB | 0.114 | 0.723 | 0.040 | open |
+| trim_agreement (own row) | at most 1 step | 0 | 0 | 0 | met |
+| trim_inside (own row) | 0 words at 0 or 63 | 0 | 0 | 0 | met |
+| over_range_low (own row, code at 1.40 V) | 0 | 0 | 0 | 0 | met |
+| over_range_high (own row, OVER at 2.30 V) | 1 | 1 | 1 | 1 | met |
+| model_inl | at most 0.5 LSB | not built | | | open |
+| logic bench, reset test, flow rows | | not built | | | open |
+| vtc_core: vtc_linearity_core | at most 2 % of span | 3.06 | 1.38 | 5.70 | open |
+| vtc_core: DRC, LVS, planted layout fault | zero errors, match, caught | pass | | | met |
 
-Other figures at tt: VTC sensitivity 3.6 ps/mV, TDC LSB 44 ps, aperture
-delay 1.4 ns, trim step 0.31 LSB, codes at 1.75 V of 4 (trim 0) and 24
-(trim 63), bypass current 6.0 % (NMOS) and 1.1 % (PMOS) of the starving
-current. The transfer at tt is in `doc/ramp_tt.png`, made by
-`scripts/plot_ramp.py` from the ramp's codes. The converter is a first cut at
-tt: its transfer folds at ss_cold and ff_hot (design notes, note 12). The
-figures come with the trim register at its reset value 38, since the trim
-search is not built yet. The other figures at tt come from single-corner runs
-of `signoff sim` before the last tap-select change.
+Other figures of the same run: TDC LSB 47.9 ps at tt (34.6 at ff_hot, 81.9
+at ss_cold), DNL 0.10 LSB at tt; VTC sensitivity 3.77 ps/mV at tt; pulse end
+at 2.00 V to the fall of CKV 1.89 ns at ss_cold; drawn core 6628 um2 with
+518 fF of extracted wiring. The rail ramp at tt is plotted in
+`doc/ramp_tt.png` (made from that run's codes by `scripts/plot_ramp.py`), and
+the layout in `doc/vtc_core_layout.png`.
 
 ## Quick start
 
 Two commands do all the set-up on a fresh machine of this project's kind.
 
 ```
-make ramp    # main job: rail ramp through the whole converter at tt, codes and doc/ramp_tt.png
+make ramp    # main job: trim search and rail ramp through the whole converter at tt, codes and doc/ramp_tt.png
 make test    # tests: unit tests, then signoff run on every configuration in signoff/
 ```
 
 Both run `scripts/setup.sh`, which installs the Python packages and stops
-with a message if a machine tool is missing.
+with a message if a machine tool is missing. `make ramp` prints its progress
+and always writes the plot, also when a row is missed.
 
 ## Tools
 
@@ -76,6 +94,9 @@ with a message if a machine tool is missing.
 | `signoff` | the project's sign-off command; `make test` runs it whole on each configuration |
 | ngspice 45 with its `ivlng` bridge | every bench |
 | Icarus Verilog 13 | the control logic in d_cosim and its tests |
+| Yosys | the logic's gate-level netlist of kit cells for the power bench |
+| KLayout's `klayout.db` Python module | the drawn VTC core (`scripts/draw_vtc_core.py`) |
+| Magic, Netgen | DRC, extraction and LVS of the drawn core, through `signoff` |
 | SKY130 (`$PDK_ROOT/sky130A`) | device models and the standard-cell transistor netlists |
 | Python 3 with NumPy, pytest, Matplotlib | command benches, measurements, tests, plots |
 
@@ -87,23 +108,24 @@ which CI prints.
 
 | Path | Contents |
 |---|---|
-| `cells/` | one SPICE subcircuit a block: divider, starved_fall, rise_path, pulse_former, vtc_core, tdc, and the top bucvtc |
-| `rtl/` | bucvtc_control in SystemVerilog |
-| `benches/` | ngspice decks (vtc, tdc, power), their post scripts, the d_cosim wrapper of the logic |
+| `cells/` | one SPICE subcircuit a block: divider, starved_fall, rise_path, pulse_former, vtc_core, the TDC stages, tap inverter, line and TDC, and the top bucvtc |
+| `rtl/` | bucvtc_control in SystemVerilog: code register, ones count, trim search |
+| `benches/` | ngspice decks (vtc, tdc, divider step, kit devices, power, drawn core), their post scripts, the d_cosim wrapper of the logic, crossing corners |
 | `bucvtc/` | command benches (ramp, droop), measurements, segment runner |
-| `signoff/` | configuration, locked limits, open items |
+| `scripts/` | layout of the VTC core, plots, logic netlist, set-up, crossing runs |
+| `signoff/` | configurations, locked limits, open items |
 | `tests/` | pytest tests, test cases and planted faults |
 | `doc/` | design review, design notes, plots |
 
+The drawn core is made by `make layout` into `build/gds/vtc_core.gds`; the
+GDS is never committed. `doc/vtc_core_layout.png` is drawn from it by
+`make layout-plot`.
+
 ## Run time
 
-One whole-converter conversion (divider, VTC core, TDC with its 32 kit
-flops, and the logic in Icarus) cost 9 to 13 s of one CPU thread in the ramp
-runs above. The ramp converts 161 rail points, 1.50 to 2.00 V in 1/4 LSB
-steps, in eight one-thread segments that run side by side, each with one
-discarded conversion ahead of its points, plus two trim runs and one timing
-run: about 8 minutes on 8 cores at one corner. The droop bench runs 35
-conversions in two waves. A whole run of `.ci/run` on a clean clone, with 8 cores, took 1740 s. Each ngspice run holds about 0.7 GB of SKY130 models, so the
-command benches share one set of eight ngspice slots across the machine; an
-earlier CI run without that limit lost runs to the kernel's out-of-memory
-killer.
+The whole of `.ci/run` (set-up, 264 unit tests, logic netlist, layout, and
+`signoff run` on both configurations) took 2964 s on 8 cores for commit
+606b9f9, over the 45 minutes that the architecture's budget allows: with the
+extracted core a whole-converter conversion costs 17 to 19 s of one thread,
+and the ramp runs 136 conversions and the droop bench 30 at each corner.
+`make ramp` alone takes about 15 minutes on an idle machine.
