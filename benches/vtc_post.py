@@ -61,10 +61,22 @@ def tap_lsb(found):
 
 
 def figures(text):
+    """Figures of a run and notes on what it could not give.
+
+    The rows judge the 17 points of the rail range and the 2.00 V point. The
+    1.50 V point lies below the range: a missing pulse there leaves out
+    width_150_ns alone (its own row then fails for want of the figure) and is
+    told in a note, so the in-range figures are still printed.
+    """
     found = measure.read_figures(text, names())
     points = [conversion(found, k, RAIL[k - 1]) for k in range(1, POINTS + 1)]
-    low = conversion(found, LOW_POINT, 1.50)
     high = conversion(found, HIGH_POINT, 2.00)
+    notes = []
+    try:
+        low = conversion(found, LOW_POINT, 1.50)
+    except ValueError as error:
+        low = None
+        notes.append(f"no first pulse at 1.50 V, so no width_150_ns: {error}")
 
     width = np.array([p["width"] for p in points])
     fall = np.array([p["tf"] for p in points])
@@ -77,7 +89,7 @@ def figures(text):
     lsb = tap_lsb(found)
     if found["i_starve_n"] == 0 or found["i_starve_p"] == 0:
         raise ValueError("a starving replica carries no current")
-    return {
+    values = {
         "linearity_pct":        vtc_pct,
         "linearity_single_pct": single_pct,
         "linearity_ratio":      measure.linearity_ratio(single_pct, vtc_pct),
@@ -86,7 +98,6 @@ def figures(text):
         "gain_ratio":           sensitivity * CODE_STEP / (lsb * 1e12),
         "width_low_ns":         width[0] * 1e9,
         "width_high_ns":        width[-1] * 1e9,
-        "width_150_ns":         low["width"] * 1e9,
         "end_200_ns":           high["end"] * 1e9,
         "tf_mid_ns":            fall[POINTS // 2] * 1e9,
         "tr_mid_ns":            rise[POINTS // 2] * 1e9,
@@ -94,7 +105,11 @@ def figures(text):
         "tr_span_ns":           (rise[-1] - rise[0]) * 1e9,
         "bypass_share_n_pct":   100 * abs(found["i_bypass_n"] / found["i_starve_n"]),
         "bypass_share_p_pct":   100 * abs(found["i_bypass_p"] / found["i_starve_p"]),
+        "overlap_150_ps":       (found[f"v2r{LOW_POINT}"] - found[f"v1f{LOW_POINT}"]) * 1e12,
     }
+    if low is not None:
+        values["width_150_ns"] = low["width"] * 1e9
+    return values, notes
 
 
 def main():
@@ -105,9 +120,11 @@ def main():
     if not log.is_file():
         sys.exit(f"vtc_post: no run log at {log}")
     try:
-        values = figures(log.read_text(errors="replace"))
+        values, notes = figures(log.read_text(errors="replace"))
     except ValueError as error:
         sys.exit(f"vtc_post: {error}")
+    for note in notes:
+        print(f"note: {note}")
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
 

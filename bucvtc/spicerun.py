@@ -35,17 +35,36 @@ def workers(runs):
     return max(1, min(count, runs))
 
 
-def slot(index):
-    """A machine-wide ngspice slot. Each run holds about 0.7 GB of SKY130 models, so benches
-    that run side by side share one set of slots rather than each taking every core."""
+def slot_folder():
     place = pathlib.Path(os.environ.get("TMPDIR", "/tmp"), f"bucvtc-slots-{os.getuid()}")
     place.mkdir(parents=True, exist_ok=True)
-    return open(place / f"slot{index % workers(1 << 16)}", "w")
+    return place
+
+
+def claim_slot(index, pause=0.2):
+    """Locks a free machine-wide ngspice slot and returns its open file.
+
+    Each run holds about 0.7 GB of SKY130 models, so benches that run side by
+    side share one set of slots rather than each taking every core. A run takes
+    whichever slot is free, starting its look at its own index, so two benches
+    never queue on the same slot while another stands idle.
+    """
+    count = workers(1 << 16)
+    place = slot_folder()
+    while True:
+        for step in range(count):
+            handle = open(place / f"slot{(index + step) % count}", "w")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            return handle
+        time.sleep(pause)
 
 
 def run_one(folder, deck_text, index=0):
-    with slot(index) as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
+    with claim_slot(index):
         return _run(folder, deck_text)
 
 

@@ -2,6 +2,9 @@
 # test_spicerun.py    parallel ngspice runs on tiny decks
 # ============================================================================
 
+import pathlib
+import threading
+
 import pytest
 
 from bucvtc import measure, spicerun
@@ -102,3 +105,26 @@ def test_workers_follow_the_setting(monkeypatch):
     assert spicerun.workers(1) == 1
     monkeypatch.setenv("BUCVTC_WORKERS", "5")
     assert spicerun.workers(3) == 3
+
+
+def test_a_run_takes_the_free_slot_when_its_own_is_held():
+    held = spicerun.claim_slot(0)
+    other = spicerun.claim_slot(0)
+    assert pathlib.Path(held.name).name == "slot0"
+    assert pathlib.Path(other.name).name == "slot1"
+    held.close()
+    other.close()
+
+
+def test_a_run_waits_while_every_slot_is_held():
+    held = [spicerun.claim_slot(0), spicerun.claim_slot(1)]
+    got = []
+    waiting = threading.Thread(target=lambda: got.append(spicerun.claim_slot(1, pause=0.01)))
+    waiting.start()
+    waiting.join(0.3)
+    assert not got
+    held[0].close()
+    waiting.join(5)
+    assert [pathlib.Path(handle.name).name for handle in got] == ["slot0"]
+    got[0].close()
+    held[1].close()

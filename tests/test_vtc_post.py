@@ -68,7 +68,7 @@ def log_text(values):
 # ---- known answer --------------------------------------------------------------
 
 def test_known_answer():
-    result = vtc_post.figures(log_text(figures_dict()))
+    result = vtc_post.figures(log_text(figures_dict()))[0]
     assert result["linearity_pct"] == pytest.approx(1.0, rel=1e-3)
     assert result["linearity_single_pct"] == pytest.approx(4.5, rel=1e-3)
     assert result["linearity_ratio"] == pytest.approx(4.5, rel=1e-3)
@@ -88,19 +88,37 @@ def test_gain_ratio_follows_the_lsb():
     values = figures_dict()
     for j in range(1, vtc_post.TAPS + 1):
         values[f"tap{j}"] = values["tap1"] + (j - 1) * 2 * LSB
-    result = vtc_post.figures(log_text(values))
+    result, _ = vtc_post.figures(log_text(values))
     assert result["lsb_ps"] == pytest.approx(112.0, rel=1e-6)
     assert result["gain_ratio"] == pytest.approx(4.5 * 12.5 / 112.0, rel=1e-6)
 
 
 # ---- edge order ----------------------------------------------------------------
 
-@pytest.mark.parametrize("k", [1, 9, vtc_post.LOW_POINT])
+@pytest.mark.parametrize("k", [1, 9, vtc_post.POINTS, vtc_post.HIGH_POINT])
 def test_v2_before_v1_is_an_error(k):
     values = figures_dict()
     values[f"v1f{k}"], values[f"v2r{k}"] = values[f"v2r{k}"], values[f"v1f{k}"]
     with pytest.raises(ValueError, match="before V1 falls"):
         vtc_post.figures(log_text(values))
+
+
+def test_no_first_pulse_at_150_leaves_out_its_width_alone():
+    values = figures_dict()
+    k = vtc_post.LOW_POINT
+    values[f"v2r{k}"] = values[f"v1f{k}"] - 17e-12
+    result, notes = vtc_post.figures(log_text(values))
+    assert "width_150_ns" not in result
+    assert result["overlap_150_ps"] == pytest.approx(-17.0, abs=1e-3)
+    assert result["linearity_pct"] == pytest.approx(1.0, rel=1e-3)
+    assert len(notes) == 1 and "before V1 falls at 1.500 V" in notes[0]
+
+
+def test_overlap_150_is_v2_rise_after_v1_fall():
+    result, notes = vtc_post.figures(log_text(figures_dict()))
+    expected = 0.6 - 0.225 + BOW * 1e9 * 1.5625
+    assert result["overlap_150_ps"] == pytest.approx(expected * 1e3, rel=1e-6)
+    assert notes == []
 
 
 def test_pulse_past_the_window_is_an_error():
@@ -159,5 +177,20 @@ def test_main_prints_figures(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     vtc_post.main()
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["width_150_ns"]) > 0
     assert float(printed["gain_ratio"]) == pytest.approx(4.5 * 12.5 / 56.0, rel=1e-5)
     assert np.isfinite(float(printed["linearity_pct"]))
+
+
+def test_main_notes_a_missing_first_pulse(tmp_path, monkeypatch, capsys):
+    values = figures_dict()
+    k = vtc_post.LOW_POINT
+    values[f"pwr{k}"] = values[f"ckvf{k}"] + 1e-9
+    (tmp_path / "run.log").write_text(log_text(values))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    vtc_post.main()
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0].startswith("note: no first pulse at 1.50 V")
+    printed = dict(line.split(" = ") for line in lines[1:])
+    assert "width_150_ns" not in printed
+    assert "gain_ratio" in printed
