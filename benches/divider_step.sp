@@ -47,8 +47,10 @@ CLCK  ckv  0 120f
 CLCKB ckvb 0 100f
 
 * Trapezoidal integration stops at 126 ns at ss_cold with CAL high (time
-* step too small), so this bench integrates with gear.
-.option method=gear
+* step too small), so this bench integrates with gear. With the extracted
+* core gear alone stops at the same clock fall at every corner, and more
+* iterations a time point let it through.
+.option method=gear itl4=100 chgtol=1e-16 abstol=1e-11
 .tran 20p 1.252u
 .save v(vns) v(vps)
 

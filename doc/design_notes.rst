@@ -178,9 +178,9 @@ flop the same data edge. A tap inverter copied from the flop's own input
 a tap. A 1 um pfet_01v8 pull-up brought it to 46 to 49 ps. The odd clock
 branch is delayed by a narrow pull-down in its driver, because an inv_1
 against an inv_2 gave 52 ps where 46 were needed. The parity error is
-0.11 LSB at tt with the matched stages but 0.72 LSB at ss_cold, where the
-tap inverter shrinks to 15 ps while the clock delay stays near 32 ps. A fixed
-gate delay in the clock branch cannot follow the tap slope.
+0.11 LSB at tt with the matched stages but 0.72 LSB at ss_cold. An earlier
+reading of a 15 ps tap inverter at ss_cold was wrong, since the tdc bench
+prints 60.6 ps there. Note 38 splits the error into its causes.
 
 18. Clock leaves and flop offsets
 =================================
@@ -373,16 +373,20 @@ divider and TDC) unless a note says otherwise.
 - vtc_linearity and vtc_linearity_core: three recorded attempts on the
   matched devices (note 14); with the drawn core 3.27 % (vtc bench) and
   3.06 % (vtc_core bench) at tt. No further attempt was made on the
-  extracted core.
+  extracted core. At ff_hot the vtc bench reads 7.43 % (note 35), where the
+  pulse at 1.55 V is only 0.23 ns wide.
 - inl (tt only): 1.20, 1.22 and 1.20 LSB in three rail-ramp runs with the
   drawn core (notes 25 and 29 and the CI run). None of them was a change
   aimed at INL; it follows the VTC's own curvature, so fewer than three
   attempts are recorded for this row.
 - power: 1.32 mW at tt (tdc 0.80, vtc_core 0.33, logic 0.14, divider
   0.05 mW). No attempt at the power was made in this build.
-- tdc_parity: one attempt (note 17), 0.72 LSB at ss_cold.
-- gain_ratio at ff_hot: no figure (note 30); 0.97 at tt and 0.92 at
-  ss_cold.
+- tdc_parity: two attempts (notes 17 and 39), 0.72 LSB at ss_cold with
+  the committed design. A third was not made.
+- gain_ratio: met at every corner once the vtc bench kept its figures
+  without a first pulse at 1.50 V (note 35), with 0.97 at tt, 0.92 at
+  ss_cold and 1.12 at ff_hot. The gain trim of the architecture is therefore
+  not built.
 
 A waveform of the rail ramp's margin run at tt and 2.00 V (CI deck of that
 run, rerun with PWM, CKV, V1, V2 and the sample clock written out) shows one
@@ -390,3 +394,70 @@ first pulse of about 2.3 ns, one sample edge about 0.1 ns after the pulse
 ends, the clear after CKV falls, and no second pulse at PWM. It also shows a
 kink in the rise of V2 near 1.0 V, where the XNOR's input inverter switches,
 and V1 kicked to about -0.15 V as CKV falls. Neither was measured further.
+
+34. Benches queued on one ngspice slot
+======================================
+
+Each ngspice run of a command bench locked the machine-wide slot numbered by
+its own index and waited there. Two benches running side by side then queued
+on the same low slots while the high ones stood idle, which stretched the
+whole CI run to 2964 s. A run now takes whichever slot is free, starting its
+search at its own index, and waits only while every slot is held.
+
+35. A missing pulse at 1.50 V voided the vtc figures
+====================================================
+
+The vtc bench's post script failed the whole run when the point below the
+range (1.50 V) had no first pulse, so gain_ratio and vtc_linearity had no
+figure at ff_hot. That point now only leaves out width_150_ns with a note,
+and the project row first_pulse_150 (at least 0.2 ns, the architecture's
+budget) judges it. The 2.00 V point and the points inside the range stay
+strict. The vtc bench at ff_hot on the extracted core (commit 1b1bb72) then
+reads a gain ratio of 1.12, 7.43 % of span and no first pulse at 1.50 V,
+where V2 rises only 28 ps after V1 falls (overlap_150_ps).
+
+36. The planted bypass fault acted on the schematic only
+========================================================
+
+The minimum_bypass fault patches starved_fall, but every bench runs the
+drawn core's extraction, and the copy kept the clean drawing. Its extraction
+then no longer matched the patched schematic, lost its net names, and the
+vtc bench measured nothing. The fault now redraws the core in its copy
+(make layout). The vtc bench on that copy at tt reads a gain ratio of 0.41,
+so the fault fails spec:gain_ratio through the bypass itself.
+
+37. The divider step bench stopped with the extracted core
+==========================================================
+
+With the drawn core as the divider's load, the divider step bench stopped
+at 126 ns (time step too small) at every corner, tt included, at a fall of
+the clock with CAL high. Gear integration alone did not pass it, and neither
+did a looser gmin or a shunt on every node. A limit of 100 iterations a time
+point, with a finer charge tolerance, runs it through in about 100 s at tt.
+A maximum step of 5 ps also passed, but took 275 s.
+
+38. Where the parity error comes from
+=====================================
+
+The tdc bench's tap, data and clock crossings split the parity error into
+three terms. The stage_p and stage_n delays are 52.4 and 43.0 ps at tt, 93.4
+and 68.2 ps at ss_cold, and 34.3 and 34.9 ps at ff_hot. The flop's input
+stage is slower on the slow starved rise of an even tap than on a fast
+rising D by 13, 46 and 5 ps. The tap inverter delay grows at ss_cold (42.5,
+60.6 and 31.2 ps). For zero parity the odd clock branch would have to be
+late by about 25 ps at tt and ff_hot but by about 2 ps at ss_cold, so a
+fixed gate delay cannot serve all three corners.
+
+39. Tap receivers alone did not hold the parity at ss_cold
+==========================================================
+
+A receiver with a low switching point (nfet 1 um, pfet 0.42 um) on each
+rising tap, followed by a tap inverter, gave every flop a gate-driven rising
+D, with the matching gate delay moved into the even clock branch. Copies of
+the tdc bench, running only the timeout conversion that the parity figure
+uses, read 0.29 LSB at tt and 0.40 LSB at ss_cold, against 0.11 and 0.72
+before. ff_hot was not run. The stage_p excess and the faster growth of the
+even path towards ss_cold remain, and tt now missed the 0.2 LSB limit, so
+the change was withdrawn. This is the second attempt on the tdc_parity row.
+A correction must follow half the stage_p to stage_n difference as well as
+the flop's slope penalty.
