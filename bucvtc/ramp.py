@@ -19,7 +19,7 @@ OVER_RUN     = 3                        # conversions at each over-range point
 
 # A conversion costs 11 to 15 s of one thread at tt (a segment of 24 in 317 to
 # 350 s). Seven segments share eight cores with the three short runs, so the
-# second wave lasts about 24 conversions and the search wave 20: 8 to 11
+# second wave lasts about 24 conversions and the search wave 22: 8 to 11
 # minutes on 8 cores. An eighth segment would only queue the short runs.
 SEGMENTS     = 7
 

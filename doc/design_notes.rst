@@ -335,22 +335,25 @@ measured apart.
 31. Crossing corners
 ====================
 
-``make crossings`` ran the short block benches at ss 0 C 1.71 V (the
+``make crossings`` runs the short block benches at ss 0 C 1.71 V (the
 sign-off corner ss_cold), ff 100 C 1.71 V with low R and C (ff_hot_low), ss
 0 C 1.71 V with low R and C (ss_rc_low) and ff 100 C 1.89 V with high R and
-C (ff_rc_high), corners in benches/crossings.toml.
+C (ff_rc_high), corners in benches/crossings.toml. The figures below come
+from its run on commit a7898d1, drawn core extracted, reset word 48.
 
-- vtc, drawn core extracted, reset word 38: ss_cold 1.58 % of span, gain ratio 0.92;
-  ff_hot_low 3.45 %, 0.97; ss_rc_low 1.67 %, 0.93; ff_rc_high no first
-  pulse at 1.55 V with the reset word, so no figure (note 30).
-- tdc (run before the drawn core replaced the schematic core; the tdc bench
-  holds no part of the core): parity error 0.72 LSB at ss_cold, 0.16 at
-  ff_hot_low, 0.72 at ss_rc_low and 0.04 at ff_rc_high, against 0.2.
-- divider_step (same earlier run, with the schematic core as the divider's
-  load): ran at all four corners.
+- vtc: ss_cold 1.62 % of span, gain ratio 0.92, first pulse at 1.50 V
+  1.08 ns. ff_hot_low 3.48 %, 0.97, 0.47 ns. ss_rc_low 1.71 %, 0.93,
+  1.06 ns. ff_rc_high 6.70 %, 1.11, and no first pulse at 1.50 V (note 30).
+- tdc (the tdc bench holds no part of the core): parity error 0.72 LSB at
+  ss_cold, 0.16 at ff_hot_low, 0.72 at ss_rc_low and 0.04 at ff_rc_high,
+  against 0.2.
+- divider_step: runs at all four corners once its integration was mended
+  (note 37). The taps settle to 0.1 LSB within 5 conversions at ff_rc_high
+  (note 40).
 
-The vtc failure at ff_rc_high and the tdc parity at the slow corners are the
-faults of notes 30 and 17, and stay open in signoff/pending.
+The linearity misses at the fast corners, the missing first pulse at
+ff_rc_high and the tdc parity at the slow corners are the faults of notes
+14, 30 and 38, and stay open in signoff/pending.
 
 32. The reset trim word lay below the searched words
 ====================================================
@@ -461,3 +464,12 @@ even path towards ss_cold remain, and tt now missed the 0.2 LSB limit, so
 the change was withdrawn. This is the second attempt on the tdc_parity row.
 A correction must follow half the stage_p to stage_n difference as well as
 the flop's slope penalty.
+
+40. The search waited too little at high R and C
+================================================
+
+The search's wait after each change of CAL was 4 conversions, from the
+divider step bench with the schematic core as the divider's load. With the
+extracted core the bench at ff 100 C 1.89 V with high R and C reads 5
+conversions for both taps to settle to 0.1 LSB (4 at tt), set by the step
+down to a 1.50 V rail. CAL_WAIT is now 5, so a search takes 22 conversions.

@@ -5,7 +5,7 @@
 
 module bucvtc_control #(
     parameter logic [5:0] TRIM_RESET = 6'd48,   // near the words searched at tt (40) and ff_hot (50) on the extracted core
-    parameter int         CAL_WAIT   = 4
+    parameter int         CAL_WAIT   = 5      // divider step bench at ff, high R and C, extracted core
 ) (
     input  logic        CLK,
     input  logic        RST_N,

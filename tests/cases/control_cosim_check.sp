@@ -121,7 +121,7 @@ BTRIM    trim         VSS  V=32*(v(TRIM5) > {vdd/2}) + 16*(v(TRIM4) > {vdd/2})
 +                            + 8*(v(TRIM3) > {vdd/2}) + 4*(v(TRIM2) > {vdd/2})
 +                            + 2*(v(TRIM1) > {vdd/2}) + (v(TRIM0) > {vdd/2})
 
-.tran 50p 290n
+.tran 50p 310n
 
 .meas tran code_11ns     find v(code)      at=11n
 .meas tran code_14ns     find v(code)      at=14n
@@ -145,10 +145,10 @@ BTRIM    trim         VSS  V=32*(v(TRIM5) > {vdd/2}) + 16*(v(TRIM4) > {vdd/2})
 .meas tran cal_rise      when v(CAL)=0.9      rise=1
 .meas tran cal_fall      when v(CAL)=0.9      fall=1
 .meas tran cal_done_rise when v(CAL_DONE)=0.9 rise=1
-.meas tran cal_done_270ns find v(CAL_DONE) at=270n
-.meas tran cal_done_285ns find v(CAL_DONE) at=285n
-.meas tran cal_285ns     find v(CAL)       at=285n
-.meas tran trim_285ns    find v(trim)      at=285n
+.meas tran cal_done_290ns find v(CAL_DONE) at=290n
+.meas tran cal_done_305ns find v(CAL_DONE) at=305n
+.meas tran cal_305ns     find v(CAL)       at=305n
+.meas tran trim_305ns    find v(trim)      at=305n
 
 .control
 set num_threads=1
