@@ -2,7 +2,6 @@
 # divider_step_post.py    conversions for the taps to settle after CAL
 # ============================================================================
 
-import os
 import pathlib
 import sys
 
@@ -58,18 +57,12 @@ def figures(text):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        sys.exit("divider_step_post: SIGNOFF_DIR is not set")
-    log = pathlib.Path(folder) / "run.log"
-    if not log.is_file():
-        sys.exit(f"divider_step_post: no run log at {log}")
+    text = measure.run_log("divider_step_post")
     try:
-        values = figures(log.read_text(errors="replace"))
+        values = figures(text)
     except ValueError as error:
         sys.exit(f"divider_step_post: {error}")
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
+    measure.print_figures(values)
 
 
 if __name__ == "__main__":

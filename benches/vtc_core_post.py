@@ -2,7 +2,6 @@
 # vtc_core_post.py    linearity of the VTC core alone from its bench log
 # ============================================================================
 
-import os
 import pathlib
 import sys
 
@@ -45,18 +44,12 @@ def figures(text):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        sys.exit("vtc_core_post: SIGNOFF_DIR is not set")
-    log = pathlib.Path(folder) / "run.log"
-    if not log.is_file():
-        sys.exit(f"vtc_core_post: no run log at {log}")
+    text = measure.run_log("vtc_core_post")
     try:
-        values = figures(log.read_text(errors="replace"))
+        values = figures(text)
     except ValueError as error:
         sys.exit(f"vtc_core_post: {error}")
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
+    measure.print_figures(values)
 
 
 if __name__ == "__main__":

@@ -2,7 +2,6 @@
 # vtc_post.py    VTC transfer, edge timing and TDC LSB from a vtc run
 # ============================================================================
 
-import os
 import pathlib
 import sys
 
@@ -113,20 +112,12 @@ def figures(text):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        sys.exit("vtc_post: SIGNOFF_DIR is not set")
-    log = pathlib.Path(folder) / "run.log"
-    if not log.is_file():
-        sys.exit(f"vtc_post: no run log at {log}")
+    text = measure.run_log("vtc_post")
     try:
-        values, notes = figures(log.read_text(errors="replace"))
+        values, notes = figures(text)
     except ValueError as error:
         sys.exit(f"vtc_post: {error}")
-    for note in notes:
-        print(f"note: {note}")
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
+    measure.print_figures(values, notes)
 
 
 if __name__ == "__main__":

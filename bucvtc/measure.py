@@ -507,3 +507,22 @@ def _check_header(path, fields, columns, single_scale):
     if [name.lower() for name in names] != [name.lower() for name in columns]:
         raise ValueError(f"{path} names its vectors {', '.join(names)}, "
                          f"expected {', '.join(columns)}")
+
+
+def run_log(tool):
+    """Text of the bench's run.log in the folder signoff names; exits on a missing one."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise SystemExit(f"{tool}: SIGNOFF_DIR is not set")
+    log = os.path.join(folder, "run.log")
+    if not os.path.isfile(log):
+        raise SystemExit(f"{tool}: no run log at {log}")
+    with open(log, errors="replace") as handle:
+        return handle.read()
+
+
+def print_figures(values, notes=()):
+    for note in notes:
+        print(f"note: {note}")
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")

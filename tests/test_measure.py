@@ -540,3 +540,28 @@ def test_rest_margin_is_negative_past_the_next_edge():
 def test_rest_margin_rejects_missing_or_wrong_edges(v1, v2, edge, start):
     with pytest.raises(ValueError):
         measure.rest_margin_ns(v1, v2, edge, start)
+
+
+# ---- bench run logs --------------------------------------------------------
+
+def test_run_log_needs_a_run_folder(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(SystemExit, match="SIGNOFF_DIR is not set"):
+        measure.run_log("bench_post")
+
+
+def test_run_log_needs_its_log(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit, match="no run log"):
+        measure.run_log("bench_post")
+
+
+def test_run_log_reads_the_log(tmp_path, monkeypatch):
+    (tmp_path / "run.log").write_text("width = 1.5\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.run_log("bench_post") == "width = 1.5\n"
+
+
+def test_print_figures_puts_notes_first(capsys):
+    measure.print_figures({"gain_ratio": 0.97412345}, ["no pulse"])
+    assert capsys.readouterr().out.splitlines() == ["note: no pulse", "gain_ratio = 0.974123"]
