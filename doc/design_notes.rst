@@ -370,7 +370,7 @@ of 0.97. At ff_hot it still finds no pulse at 1.50 V (note 30).
 33. Rows still missed and their attempts
 ========================================
 
-Figures from the whole CI run of commit 606b9f9 (extracted core, schematic
+Figures from the whole CI run of commit 76c5479 (extracted core, schematic
 divider and TDC) unless a note says otherwise.
 
 - vtc_linearity and vtc_linearity_core: three recorded attempts on the
@@ -382,7 +382,7 @@ divider and TDC) unless a note says otherwise.
   drawn core (notes 25 and 29 and the CI run). None of them was a change
   aimed at INL; it follows the VTC's own curvature, so fewer than three
   attempts are recorded for this row.
-- power: 1.32 mW at tt (tdc 0.80, vtc_core 0.33, logic 0.14, divider
+- power: 1.30 mW at tt (tdc 0.80, vtc_core 0.32, logic 0.13, divider
   0.05 mW). No attempt at the power was made in this build.
 - tdc_parity: two attempts (notes 17 and 39), 0.72 LSB at ss_cold with
   the committed design. A third was not made.

@@ -36,7 +36,7 @@ core's extraction in place of its schematic; the divider, the TDC and the
 logic's kit cells are schematic. Figures not met are in `signoff/pending`,
 with their reasons.
 
-Run: `.ci/run` on a clean clone of commit 606b9f9, 2026-12-24, SIGNOFF OPEN
+Run: `.ci/run` on a clean clone of commit 76c5479, 2026-12-24, SIGNOFF OPEN
 for both configurations (every failing item is in `signoff/pending`). The
 converter rows run at the searched trim word (7 at ss_cold, 40 at tt, 50 at
 ff_hot); the vtc, droop and vtc_core benches at the logic's reset word, 48.
@@ -52,11 +52,12 @@ ff_hot); the vtc, droop and vtc_core benches at the logic's reset word, 48.
 | function_corners | at most 5 LSB | 2 | 2 | 4 | met |
 | sine_aperture | at most 1 LSB | 1 | 1 | 1 | met |
 | droop_response | at most 1 LSB | 0 | 1 | 0 | met |
-| power (tt only) | at most 0.8 mW | 1.32 | | | open: tdc 0.80, vtc_core 0.33, logic 0.14, divider 0.05 mW |
-| vtc_linearity | at most 2 % of span | 3.27 | 1.62 | no pulse at 1.50 V | open |
-| vtc_linearity_mismatch (30 samples, tt) | at most 2 % of span | worst 3.46, 2 samples no pulse | | | open |
+| power (tt only) | at most 0.8 mW | 1.30 | | | open: tdc 0.80, vtc_core 0.32, logic 0.13, divider 0.05 mW |
+| vtc_linearity | at most 2 % of span | 3.27 | 1.62 | 7.43 | open |
+| vtc_linearity_mismatch (30 samples, tt) | at most 2 % of span | worst 3.75 | | | open |
 | tdc_missing_codes_mismatch (30 samples, tt) | 0 | 0 in every sample | | | met |
-| gain_ratio (own row) | 0.85 to 1.15 | 0.974 | 0.922 | no pulse at 1.50 V | open |
+| gain_ratio (own row) | 0.85 to 1.15 | 0.974 | 0.922 | 1.118 | met |
+| first_pulse_150 (own row, reset word) | at least 0.2 ns | 0.32 | 1.08 | no pulse | open |
 | tdc_parity (own row) | at most 0.2 LSB | 0.114 | 0.723 | 0.040 | open |
 | trim_agreement (own row) | at most 1 step | 0 | 0 | 0 | met |
 | trim_inside (own row) | 0 words at 0 or 63 | 0 | 0 | 0 | met |
@@ -66,6 +67,7 @@ ff_hot); the vtc, droop and vtc_core benches at the logic's reset word, 48.
 | logic bench, reset test, flow rows | | not built | | | open |
 | vtc_core: vtc_linearity_core | at most 2 % of span | 3.06 | 1.38 | 5.70 | open |
 | vtc_core: DRC, LVS, planted layout fault | zero errors, match, caught | pass | | | met |
+| planted bypass fault (fails gain_ratio) | caught | pass | | | met |
 
 Other figures of the same run: TDC LSB 47.9 ps at tt (34.6 at ff_hot, 81.9
 at ss_cold), DNL 0.10 LSB at tt; VTC sensitivity 3.77 ps/mV at tt; pulse end
@@ -123,9 +125,10 @@ GDS is never committed. `doc/vtc_core_layout.png` is drawn from it by
 
 ## Run time
 
-The whole of `.ci/run` (set-up, 264 unit tests, logic netlist, layout, and
-`signoff run` on both configurations) took 2964 s on 8 cores for commit
-606b9f9, over the 45 minutes that the architecture's budget allows: with the
-extracted core a whole-converter conversion costs 17 to 19 s of one thread,
-and the ramp runs 136 conversions and the droop bench 30 at each corner.
+The whole of `.ci/run` (set-up, 270 unit tests, logic netlist, layout, and
+`signoff run` on both configurations) took 2202 s on 8 cores for commit
+76c5479, under the 45 minutes of the architecture's budget but over its aim
+of 30. With the extracted core a whole-converter conversion costs 17 to 19 s
+of one thread, and the ramp runs 140 conversions and the droop bench 30 at
+each corner.
 `make ramp` alone takes about 15 minutes on an idle machine.
