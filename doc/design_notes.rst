@@ -426,24 +426,26 @@ The minimum_bypass fault patches starved_fall, but every bench runs the
 drawn core's extraction, and the copy kept the clean drawing. Its extraction
 then no longer matched the patched schematic, lost its net names, and the
 vtc bench measured nothing. The fault now redraws the core in its copy
-(make layout). The vtc bench on that copy at tt reads a gain ratio of 0.41,
-so the fault fails spec:gain_ratio through the bypass itself.
+(make layout). The vtc bench on such a copy of commit 1b1bb72, with the
+redrawn core extracted, reads a gain ratio of 0.41 at tt, so the fault fails
+spec:gain_ratio through the bypass itself.
 
 37. The divider step bench stopped with the extracted core
 ==========================================================
 
 With the drawn core as the divider's load, the divider step bench stopped
-at 126 ns (time step too small) at every corner, tt included, at a fall of
-the clock with CAL high. Gear integration alone did not pass it, and neither
+at 126 ns (time step too small) at tt and at the four crossing corners, at
+a fall of the clock with CAL high. Gear integration alone did not pass it, and neither
 did a looser gmin or a shunt on every node. A limit of 100 iterations a time
 point, with a finer charge tolerance, runs it through in about 100 s at tt.
-A maximum step of 5 ps also passed, but took 275 s.
+A maximum step of 5 ps also passed, but took 275 s. These were runs of the
+bench's tt deck of commit 1b1bb72 (extracted core) with each option set.
 
 38. Where the parity error comes from
 =====================================
 
-The tdc bench's tap, data and clock crossings split the parity error into
-three terms. The stage_p and stage_n delays are 52.4 and 43.0 ps at tt, 93.4
+The tdc bench's tap, data and clock crossings (schematic TDC, commit
+1b1bb72) split the parity error into three terms. The stage_p and stage_n delays are 52.4 and 43.0 ps at tt, 93.4
 and 68.2 ps at ss_cold, and 34.3 and 34.9 ps at ff_hot. The flop's input
 stage is slower on the slow starved rise of an even tap than on a fast
 rising D by 13, 46 and 5 ps. The tap inverter delay grows at ss_cold (42.5,
@@ -470,6 +472,7 @@ the flop's slope penalty.
 
 The search's wait after each change of CAL was 4 conversions, from the
 divider step bench with the schematic core as the divider's load. With the
-extracted core the bench at ff 100 C 1.89 V with high R and C reads 5
+extracted core the bench at ff 100 C 1.89 V with high R and C (make
+crossings on commit a7898d1) reads 5
 conversions for both taps to settle to 0.1 LSB (4 at tt), set by the step
 down to a 1.50 V rail. CAL_WAIT is now 5, so a search takes 22 conversions.
