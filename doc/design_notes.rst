@@ -390,9 +390,14 @@ divider and TDC) unless a note says otherwise.
   without a first pulse at 1.50 V (note 35), with 0.97 at tt, 0.92 at
   ss_cold and 1.12 at ff_hot. The gain trim of the architecture is therefore
   not built.
+- first_pulse_150: no attempt yet. Note 30 gives the cause, the corner
+  spread of tr - tf at the reset word.
+- endpoint_stretch (3.25 LSB at ff_hot) and linearity_ratio (2.89 at tt,
+  1.11 at ff_hot), stretch rows: no change aimed at either. Both follow the
+  VTC's own linearity.
 
-A waveform of the rail ramp's margin run at tt and 2.00 V (CI deck of that
-run, rerun with PWM, CKV, V1, V2 and the sample clock written out) shows one
+A waveform of the rail ramp's margin run at tt and 2.00 V (CI deck of the
+run of commit 606b9f9, rerun with PWM, CKV, V1, V2 and the sample clock written out) shows one
 first pulse of about 2.3 ns, one sample edge about 0.1 ns after the pulse
 ends, the clear after CKV falls, and no second pulse at PWM. It also shows a
 kink in the rise of V2 near 1.0 V, where the XNOR's input inverter switches,
