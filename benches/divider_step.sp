@@ -18,10 +18,7 @@ VCLK  clk0   0  PULSE(0 {vdd} 1n 50p 50p 4.95n 10n)
 RCLK  clk0   clk 50
 VCAL  cal0   0  PWL(0 0 1.1500e-08 0 1.1600e-08 {vdd} 3.1150e-07 {vdd} 3.1160e-07 0
 +                   6.5150e-07 0 6.5160e-07 {vdd} 9.5150e-07 {vdd} 9.5160e-07 0)
-VCALB calb0  0  PWL(0 {vdd} 1.1500e-08 {vdd} 1.1600e-08 0 3.1150e-07 0 3.1160e-07 {vdd}
-+                   6.5150e-07 {vdd} 6.5160e-07 0 9.5150e-07 0 9.5160e-07 {vdd})
 RCAL  cal0   cal  1k
-RCALB calb0  calb 1k
 VLO   lo     0  0
 VHI   hi     0  {vdd}
 RT5   hi     trim5 1k
@@ -30,6 +27,10 @@ RT3   lo     trim3 1k
 RT2   hi     trim2 1k
 RT1   hi     trim1 1k
 RT0   lo     trim0 1k
+
+* CALB comes from the converter top's own inverter
+XPCAL calb   cal  vdd vdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XNCAL calb   cal  0   0   sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * ---- divider and its load ------------------------------------------------------------
 XDIV  vsense vref cal calb vns vps vnb vpb vdd 0 divider
@@ -48,8 +49,9 @@ CLCKB ckvb 0 100f
 
 * Trapezoidal integration stops at 126 ns at ss_cold with CAL high (time
 * step too small), so this bench integrates with gear. With the extracted
-* core gear alone stops at the same clock fall at every corner, and more
-* iterations a time point let it through.
+* core gear alone stops at the same clock fall at every corner, on the
+* branch of the source that drives CAL. The finer charge tolerance lets it
+* through, more iterations a time point alone do not.
 .option method=gear itl4=100 chgtol=1e-16 abstol=1e-11
 .tran 20p 1.252u
 .save v(vns) v(vps)

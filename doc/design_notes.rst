@@ -481,3 +481,21 @@ extracted core the bench at ff 100 C 1.89 V with high R and C (make
 crossings on commit a7898d1) reads 5
 conversions for both taps to settle to 0.1 LSB (4 at tt), set by the step
 down to a 1.50 V rail. CAL_WAIT is now 5, so a search takes 22 conversions.
+
+41. What stalls the divider step bench
+======================================
+
+The stall of note 37 was rerun on the bench's deck at ff 100 C 1.89 V with
+high R and C (extracted core, commit e1ee2e8) with one option at a time.
+ngspice stops at 126 ns, the clock fall, with a time step of 2.5e-23 s and
+names the branch of the source that drives the CAL gates. A step that small
+means Newton fails at that time point whatever the step, so the cause is
+not the time-step control alone. A limit of 100 iterations alone did not
+pass it, and neither did an absolute current tolerance of 10 pA. The finer
+charge tolerance (1e-16 C) alone did. CALB had come from its own source
+through 1 kohm. It now comes from the converter top's inverter, as in the
+product, and the stall then moves to the CAL source's branch, so the
+source was not its cause. With the inverter and the committed options the
+bench reads 4 conversions at tt and 5 at the high-R and C crossing, as
+before. Which device of the extracted core holds the discontinuity is
+still unknown.
