@@ -489,8 +489,8 @@ The stall of note 37 was rerun on the bench's deck at ff 100 C 1.89 V with
 high R and C (extracted core, commit e1ee2e8) with one option at a time.
 ngspice stops at 126 ns, the clock fall, with a time step of 2.5e-23 s and
 names the branch of the source that drives the CAL gates. A step that small
-means Newton fails at that time point whatever the step, so the cause is
-not the time-step control alone. A limit of 100 iterations alone did not
+suggests that Newton fails at that time point whatever the step, rather
+than a rejected truncation error. A limit of 100 iterations alone did not
 pass it, and neither did an absolute current tolerance of 10 pA. The finer
 charge tolerance (1e-16 C) alone did. CALB had come from its own source
 through 1 kohm. It now comes from the converter top's inverter, as in the
