@@ -403,6 +403,15 @@ ends, the clear after CKV falls, and no second pulse at PWM. It also shows a
 kink in the rise of V2 near 1.0 V, where the XNOR's input inverter switches,
 and V1 kicked to about -0.15 V as CKV falls. Neither was measured further.
 
+The same margin run at ss_cold and 2.00 V (CI deck of commit e1ee2e8, rerun
+with the signals written out) shows one first pulse from 3.51 to 7.31 ns,
+one sample edge 0.17 ns after it ends, and 1.95 ns from the end of the
+pulse to the fall of CKV. V1 and V2 are restored 13 ps apart, no second
+pulse follows, and the next clock edge reads code 31. V2 reaches only
+1.47 V of the 1.71 V rail before its reset, since its starved rise is slow
+there, and V1 again kicks to about -0.15 V at the fall of CKV. Neither was
+measured further.
+
 34. Benches queued on one ngspice slot
 ======================================
 
