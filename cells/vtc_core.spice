@@ -39,16 +39,17 @@ XNO3   CKV   CKVB  VSS   VSS  sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74
 * that spread out of delta + tr - tf.
 XPF1   CKN   CKV   VDD   VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ plain inverter, light load on CKV
 XNF1   CKN   CKV   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XPF2A  PF    VPB   VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ four PMOS unit fingers on VPB
+XPF2A  PF    VPB   VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ five PMOS unit fingers on VPB
 XPF2B  PF    VPB   VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPF2C  PF    VPB   VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPF2D  PF    VPB   VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPF2E  PF    VPB   VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPF3   CKS   CKN   PF    VDD  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ switch, drops little at the starving current
 XNF3   CKS   CKN   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ clears CKS as CKV falls
 XPF4   CKSB  CKS   VDD   VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ squares the slow edge of CKS
 XNF4   CKSB  CKS   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XPF5   CKF   CKSB  VDD   VDD  sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ drives Pa1 and Na3 of starved_fall
-XNF5   CKF   CKSB  VSS   VSS  sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XPF5   CKF   CKSB  VDD   VDD  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ drives Pa1 and Na3 of starved_fall
+XNF5   CKF   CKSB  VSS   VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---- converter -------------------------------------------------------------------
 XFALL CKF V1 VNS VDD VSS starved_fall
