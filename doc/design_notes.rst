@@ -508,3 +508,205 @@ source was not its cause. With the inverter and the committed options the
 bench reads 4 conversions at tt and 5 at the high-R and C crossing, as
 before. Which device of the extracted core holds the discontinuity is
 still unknown.
+
+42. The line reset fought the starving fingers
+==============================================
+
+The tdc bench drew 0.84 mW at tt. A copy of its deck with each device group
+on its own supply put 1.71 pC of the 4.68 pC of a conversion into the
+stage_n reset devices and 1.34 pC into the stage_p fingers, mostly while
+the parallel reset fought fingers whose switches were still on. The flops
+drew 0.78 pC (0.29 pC of it from the bench's alternating start word), the
+sample tree 0.32 pC, the tap inverters 0.18 pC, the reset drivers 0.16 pC
+and the latches 0.13 pC.
+
+Three changes were tried on the TDC schematic, each in a copy of the tdc
+bench deck at tt or with the tdc bench itself.
+
+- A series reset gate in both stage types, with every stage cut to 3 and 8
+  or to 4 and 11 fingers, read 0.47 and 0.51 mW, but the LSB grew to 80 and
+  65 ps and the parity error to 0.29 and 0.30 LSB. The tap inverter, the
+  D-input copy and the wire make up about half of a tap's capacitance, so
+  fewer fingers slow a stage more than they save.
+- A gate on the stage_n pull-down alone, with the stage_p resets following
+  RSTB through an inverter so that no reset fights the fingers, read
+  0.57 mW, an LSB of 45.9 ps and a parity error of 0.04 LSB at tt.
+- The same with the switches cut to 2.5 and 3.5 um and the sixteen
+  unsampled stages replaced by twelve with 3 and 8 fingers read 0.456 mW at
+  tt (0.40 at ss_cold, 0.55 at ff_hot) with no missing codes, and a gain
+  ratio of 0.99, 1.03 and 1.06 on the vtc bench.
+
+The flops' own clocking, the sample tree, the tap inverters and the latches
+draw about 0.2 mW with the line idle, so the TDC alone cannot reach the
+0.25 mW that the converter's budget leaves it with this sampling scheme.
+The third change also shortened the LSB at ss_cold from 81.9 to 73.1 ps
+while tt stayed near 47.5 ps, so at ss_cold the VTC's pulse spans more
+LSB. The rail ramp's trim search on that design (old sense taps) ended at
+word 0 at ss_cold and 56 at ff_hot, so trim_inside fails at ss_cold. The
+change was withdrawn. These are the three recorded attempts on the power
+row. The power bench was not run on them.
+
+43. Replica clock branches overcorrected the parity
+===================================================
+
+Each clock branch of the sample tree was given a replica of its flops' data
+path on the line bias: a stage_n, a tap inverter and a flop-input copy in
+the odd branch, a stage_p driving a flop-input copy in the even branch. In
+the tdc bench's timeout conversion the odd clock came 55 ps late at tt and
+40 ps late at ss_cold, where 27 and 19 ps were needed, so the parity error
+read 1.15 and 0.57 LSB. The replica's slow-rise penalty (13 and 43 ps)
+exceeded the flop's own (10 and 31 ps), so no fixed offset fitted both
+corners. The change was withdrawn. This is the third attempt on the
+tdc_parity row.
+
+On the resized stages of note 42 the stage_p excess at ss_cold fell from 25
+to 16 ps and the flop's slow-rise penalty from 46 to 31 ps. With the odd
+branch pull-down widened from 1.5 to 1.6 um the tdc bench read a parity
+error of 0.181 LSB at tt, 0.175 at ss_cold and 0.132 at ff_hot. That design
+went with the withdrawn power change, so the committed TDC still reads
+0.72 LSB at ss_cold.
+
+44. Sense taps for linearity ran the ss_cold search out of range
+================================================================
+
+The vtc bench at tt (extracted core, reset word 48) shows the tf deviation
+from a straight line at about 84 ps and that of tr at about 24 ps, both
+curving the same way, so the pulse bows by 3.27 % of span. Moving VPS up
+makes tr curve more and cancels more of tf, and moving VNS up makes tf
+straighter. A sweep of the sense taps on the vtc bench gave, at tt,
+ss_cold and ff_hot:
+
+======================  =====================  =================  ====================
+Taps (VNS, VPS)         Linearity (% of span)  Gain ratio         Pulse at 1.50 V (ns)
+======================  =====================  =================  ====================
+45/50, 18/50 (before)   3.27, 1.62, 7.43       0.97, 0.92, 1.12   0.32, 1.08, none
+47/50, 20/50            1.38, 4.67, 3.05       1.07, 1.12, 1.11   0.92, 1.96, 0.49
+48/50, 19/50            1.98, 1.61, 3.49       0.94, 0.95, 1.02   0.94, 1.86, 0.55
+94/100, 39/100          1.74, 2.51, 3.20       1.01, 1.03, 1.08   0.87, 1.83, 0.47
+======================  =====================  =================  ====================
+
+Each step of VPS towards 0.40 of the rail helps tt and ff_hot but drives
+the lvt PMOS near cut-off at ss_cold, where the bow then grows. With VNS at
+94/100 and VPS at 39/100 the pulse is about 8.4 LSB wider at tt, 8.8 at
+ss_cold and 9.1 at ff_hot than before, so ten more unsampled stages (N =
+26) were added to keep the code at the reference. The tdc bench at ss_cold
+then reads a timeout margin of 1.23 ns. The compensation capacitors were
+resized for the new taps (C_top 8.0 pF, C_mid 0.40 pF), and a 100 mV step
+at VSENSE then stands within 0.06 % at VNS and 0.4 % at VPS 10 ns later, as
+closely as with the built taps. The divider step bench at tt read 4
+conversions. The rail ramp's trim search (schematic divider and TDC,
+extracted core) then ended at word 37 at tt and 48 at ff_hot, but at word 0
+at ss_cold. The spread of the offset between ss_cold and ff_hot exceeds the
+63 trim steps, and two more stages would push ff_hot to the top. The taps
+were withdrawn. This is the fourth attempt on vtc_linearity and the first
+aimed at inl and first_pulse_150.
+
+45. A PMOS-starved fall-side clock alone cost the ss_cold window
+================================================================
+
+A delay on two lvt PMOS unit fingers from VPB ahead of starved_fall, with a
+40 fF NMOS load on DA to balance it, delayed the fall of V1 by 0.80 ns at
+tt, 1.68 ns at ss_cold and 0.49 ns at ff_hot, while the DA load added 0.37,
+0.40 and 0.385 ns to delta (vtc bench deck with edge probes, extracted
+core, reset word 48). The NMOS side barely moves with the corner, so the
+first pulse at 1.50 V at ff_hot gains only about 0.43 ns per ns of tt
+delay. Opening that pulse by 0.3 ns would have delayed the V1 fall, and
+with it the TDC launch and timeout, by about 1.5 ns at ss_cold, past the
+window. The delay was kept short and combined with the ratioed delta stage
+of note 46.
+
+46. A ratioed delta stage alone shifted every corner alike
+==========================================================
+
+A stage ahead of DA whose node falls through three NMOS unit fingers on VNB
+against four lvt PMOS unit fingers on VPB, with the middle inverter skewed
+high, raised the V1 to V2 separation at 1.50 V by 233 ps at tt, 196 ps at
+ss_cold and 252 ps at ff_hot (vtc bench, extracted core, reset word 48).
+The PMOS side conducts in its linear region for the first part of the
+fall, so only part of the stage follows the PMOS current. The shift was
+then nearly a constant, which the trim search would cancel while driving
+the ss_cold word below 0, and the tt linearity rose to 3.67 % of span. The
+stage is kept together with a short PMOS-starved fall-side clock.
+
+47. The ss_cold trim search ran to word 63
+==========================================
+
+A fall-side clock on four VPB fingers with the ratioed stage (commit
+225cba8) gave first pulses of 0.28, 0.76 and 0.23 ns at tt, ss_cold and
+ff_hot on the vtc bench. The rail ramp at ss_cold then searched word 63 at
+1.55 V and at 1.95 V, so trim_inside was missed, while every other ramp
+row was met. The word had been estimated from the pulse at 1.50 V, but the
+delay also lowered the gain at ss_cold (0.92 to 0.885), so the pulse at
+1.75 V fell by 0.41 ns against 0.34 ns at 1.50 V. Five fingers and a
+4/2 um driver for the fall-side clock (commit 043b2c1) put the pulse at
+1.75 V at ss_cold back to 2.35 ns. A weaker driver or a long-channel
+pull-down shifted the ss_cold word down further, but lowered the gain at
+ss_cold to 0.86 or closed the first pulse at ff_hot to 0.196 ns.
+
+With commit 043b2c1 the vtc bench (extracted core, reset word 48) reads a
+first pulse at 1.50 V of 0.345 ns at tt, 0.839 ns at ss_cold and 0.247 ns
+at ff_hot, linearity of 3.29, 1.61 and 4.58 % of span, and a gain ratio of
+0.934, 0.886 and 1.073. The rail ramp's search on that core with the
+logic of note 50 (schematic divider and TDC) ends at word 44 at tt, 48 at
+ss_cold and 27 at ff_hot, and the whole ramp at ss_cold meets every row
+it prints (function_corners 2 LSB, end points 1.25 LSB, margin from the
+pulse to the fall of CKV 1.30 ns). This is the second attempt on
+first_pulse_150, after note 44, and it meets the row at the reset word. At the searched word of ff_hot,
+21 steps under the reset word, the pulse at 1.50 V is about 0.07 ns by the
+measured trim step of 8.4 ps. That figure is an estimate and stays on the
+open list. With the code pinned at 1.75 V by the search, the pulse at
+1.50 V is set by the TDC's offset and the VTC's gain, not by the core's
+offset.
+
+48. The new delays cost core power
+==================================
+
+The ratioed stage (about 40 fF on DF with its PMOS and NMOS fingers) and
+the fall-side clock raise the core's supply power at tt from 0.338 to
+0.406 mW, measured on the vtc bench deck with the core on its own supply
+over 16 conversions. No reduction of the stretcher or of the CKV and CKVB
+drivers was tried, since the TDC's reset load sets their sizes.
+
+49. A code register behind the count missed its setup at ss_cold
+================================================================
+
+Registering CODE and OVER from a count of T, so that 6 flops clock in
+place of 32, lowered the logic from 135 to 92 uW at tt on a short power
+deck of the logic alone (gate-level netlist as kit transistors, a rail
+ramp's thermometer steps on T). The count must then settle between the
+sample and the next clock edge. At ss_cold the timeout sample fires about
+7.5 ns after the edge (rail ramp margin run at 2.00 V), and T reaches the
+logic 0.60 ns after the sample root (tdc bench), so T settles 8.1 ns after
+the edge. The count of 32 taps takes 6.8 ns in the kit's ss_100C_1v60
+liberty and 5.6 ns in ss_n40C_1v76 (OpenSTA), so the code flops miss their
+setup by 5.1 and 3.9 ns. The thermometer register was kept and its clock
+is gated instead.
+
+50. The logic's registers clocked on every edge
+===============================================
+
+On the same deck the thermometer flops drew 57.7 uW on the ramp and
+57.1 uW with T held, and the search registers 34.7 uW with no search
+running, so nearly all of it was clock. The search registers now take
+their clock through one kit clock gate (dlclkp_1), open only while a
+search runs or when CAL_START has just risen: 1.7 uW, and the logic
+103.5 uW. Each group of four thermometer taps now has its own gate, open
+only when its taps differ from the register: the flops draw 14.4 uW, the
+nine gates and their compares about 17 uW, and the logic 76.8 uW. With T at
+8.1 ns the compare meets the gate's setup with 0.89 ns to spare in
+ss_100C_1v60 and 1.08 ns in ss_n40C_1v76. CODE settles 0.38 ns later than
+before (7.74 ns at ss_100C_1v60), because the register's clock passes a
+gate. The count tree, 43.5 uW, is now the largest part and is unchanged.
+The power bench at tt, on a tree with this logic that also carried the
+withdrawn sense taps of note 44, gives the logic 0.092 mW against 0.133 mW
+before.
+
+51. The logic's power deck stopped on a clock edge
+==================================================
+
+The logic's own power deck with T held stopped at 126 ns with "timestep
+too small" under Gear integration, as the power bench had done under
+trapezoidal integration. The cause was not found. The held runs stop at
+122 ns and average from 11 to 111 ns. A transistor-level run of the cosim
+test case with the gate-level netlist stopped in the same way and was not
+completed.
