@@ -22,10 +22,9 @@ rtl: build/rtl/bucvtc_control.vvp
 
 # ---- logic as kit cells, for the power bench -----------------------------------
 # ABC is kept off the lpflow isolation cells, which are no part of plain logic.
-# The kit's liberty is read first because the RTL places its clock gate cell.
 build/logic/bucvtc_control.spice: rtl/bucvtc_control.sv scripts/logic_spice.py
 	mkdir -p build/logic
-	yosys -q -l build/logic/synth.log -p "read_liberty -lib $(LIBERTY); read_verilog -sv $<; \
+	yosys -q -l build/logic/synth.log -p "read_verilog -sv $<; \
 	  synth -top bucvtc_control -flatten; \
 	  dfflibmap -liberty $(LIBERTY); \
 	  abc -liberty $(LIBERTY) -dont_use *lpflow*; \

@@ -1,8 +1,8 @@
 * ============================================================================
 * rise_path.spice    delta line, trim load and tRISE starved inverter
 * ============================================================================
-* CKV rising reaches DL as a falling edge through five inversions, so V2
-* rises delta + tr after the clock. Both trimmed stages of the delta line run
+* CKV rising reaches DL as a falling edge through three inversions, so V2
+* rises delta + tr after the clock. Both starved stages of the delta line run
 * from VNB on the TDC's own NMOS unit fingers and carry the same
 * binary-weighted load. A PMOS-starved stage here made delta shrink at
 * ff_hot and grow at ss_cold, the same way as tr, so the first pulse closed
@@ -11,38 +11,18 @@
 
 .subckt rise_path CKV TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 V2 VPS VNB VPB VDD VSS
 
-* ---- ratioed stage (falling edge at DF) ---------------------------------------
-* DF falls through three NMOS unit fingers on VNB against four PMOS unit
-* fingers on VPB. The PMOS current moves from about 0.4 to 1.8 times its tt
-* value between ss_cold and ff_hot, so this delay grows where tr shrinks and
-* narrows the corner spread of delta + tr - tf. The PMOS side is cut off once
-* DG rises, so the fight costs no static current.
-XPE1    DF    CKV    VDD   VDD  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ fast reset edge
-XNE1    DF    CKV    NE    VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ switch
-XNE2A   NE    VNB    VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ three NMOS unit fingers on VNB
-XNE2B   NE    VNB    VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNE2C   NE    VNB    VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPE2A   PE    VPB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ four PMOS unit fingers on VPB, under 60 % of the NMOS side at ff_hot
-XPE2B   PE    VPB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPE2C   PE    VPB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPE2D   PE    VPB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPE3    DF    DG     PE    VDD  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ switch, opens as DG rises
-XCE     VSS   DF     VSS   VSS  sky130_fd_pr__nfet_01v8 w=2 l=2.4 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ about 40 fF, sets the ratioed delay
-XPE4    DG    DF     VDD   VDD  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ drives the DA stage and the switch
-XNE4    DG    DF     VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
 * ---- NMOS-starved stage, trimmed (falling edge at DA) -------------------------
-XPD1    DA    DG     VDD   VDD  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ fast reset edge
-XND1    DA    DG     NA    VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ switch
+XPD1    DA    CKV    VDD   VDD  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ fast reset edge
+XND1    DA    CKV    NA    VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ switch
 XNS1A   NA    VNB    VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ two NMOS unit fingers on VNB
 XNS1B   NA    VNB    VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---- plain middle stage (rising edge at DB) -----------------------------------
 * A slow long-channel pull-up here doubled its delay under the drawn wiring
-* of DB. The inverter is skewed high, so it adds little to the ratioed stage
-* that now keeps the first pulse open at 1.50 V at ff_hot.
-XPD0    DB    DA     VDD   VDD  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ high threshold, so DB rises early on the slow fall of DA
-XND0    DB    DA     VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* of DB. It is now a plain inverter; the wiring of DA, DB and DL gives the
+* fixed delay that keeps the first pulse open at 1.50 V at ff_hot.
+XPD0    DB    DA     VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.62 l=0.15 ad=0.18 as=0.18 pd=1.82 ps=1.82   $ plain; wide enough that the drawn wiring of DB adds little delay
+XND0    DB    DA     VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---- NMOS-starved stage, trimmed (falling edge at DL) -------------------------
 XPD2    DL    DB     VDD   VDD  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ fast reset edge

@@ -33,26 +33,8 @@ XNO2   CKVB  DY4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87
 XPO3   CKV   CKVB  VDD   VDD  sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58   $ drives both starved inverters, the latch and 24 line resets
 XNO3   CKV   CKVB  VSS   VSS  sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* ---- fall-side clock: PMOS-starved delay ---------------------------------------
-* tRISE follows the lvt PMOS over the corners while tFALL hardly moves. A short
-* delay on PMOS unit fingers from VPB ahead of the fall side takes some of
-* that spread out of delta + tr - tf.
-XPF1   CKN   CKV   VDD   VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ plain inverter, light load on CKV
-XNF1   CKN   CKV   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XPF2A  PF    VPB   VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ five PMOS unit fingers on VPB
-XPF2B  PF    VPB   VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPF2C  PF    VPB   VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPF2D  PF    VPB   VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPF2E  PF    VPB   VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPF3   CKS   CKN   PF    VDD  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ switch, drops little at the starving current
-XNF3   CKS   CKN   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ clears CKS as CKV falls
-XPF4   CKSB  CKS   VDD   VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ squares the slow edge of CKS
-XNF4   CKSB  CKS   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XPF5   CKF   CKSB  VDD   VDD  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ drives Pa1 and Na3 of starved_fall
-XNF5   CKF   CKSB  VSS   VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
 * ---- converter -------------------------------------------------------------------
-XFALL CKF V1 VNS VDD VSS starved_fall
+XFALL CKV V1 VNS VDD VSS starved_fall
 XRISE CKV TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 V2 VPS VNB VPB VDD VSS rise_path
 XPULSE V1 V2 PWM V2D VDD VSS pulse_former
 

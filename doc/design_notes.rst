@@ -710,3 +710,20 @@ trapezoidal integration. The cause was not found. The held runs stop at
 122 ns and average from 11 to 111 ns. A transistor-level run of the cosim
 test case with the gate-level netlist stopped in the same way and was not
 completed.
+
+52. The merged core and logic failed the whole CI run
+=====================================================
+
+The core of note 47 and the logic of note 50 were merged and run through
+the whole of .ci/run on a clean clone of commit 3eec2d5. Two checks failed
+there. The droop bench at ss_cold (reset word 48) read the step codes 22
+23 23 23 23 21 21 19 18 16, which never cross the middle of the step, so it
+gave no aperture and sine_aperture and droop_response had no figure. The
+planted bypass fault left no pulse at 1.55 V at ss_cold, so the vtc bench
+stopped with an error there instead of failing gain_ratio, and the fault
+check failed. The cause of either was not found in the time left. Both
+changes were withdrawn, the core, the logic and the open list are those of
+commit e1ee2e8 again, and notes 45 to 51 stand as recorded attempts. The
+same run read inl 1.34 LSB at tt, power 1.34 mW at tt (tdc 0.80, vtc_core
+0.39, logic 0.09 mW) and vtc_linearity 4.58 % at ff_hot, and met the
+remaining rows that it judged.

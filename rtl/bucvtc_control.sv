@@ -22,39 +22,21 @@ module bucvtc_control #(
     // conversion is always skipped after it.
     localparam int WAIT = CAL_WAIT < 1 ? 1 : CAL_WAIT;
 
-    // taps a gated group of the thermometer register
-    localparam int GROUP  = 4;
-    localparam int GROUPS = 32 / GROUP;
-
     typedef enum logic [1:0] {IDLE, ENTER, TRIAL, LEAVE} state_t;
 
-    logic [32:1]     thermometer;
-    logic [GROUPS:1] group_changed;
-    logic [GROUPS:1] group_clock;
-    logic [5:0]      count;
-    state_t          state;
-    logic [2:0]      bit_index;
-    logic [4:0]      skip;
-    logic            start_last;
-    logic            searching;
-    logic            search_clock;
+    logic [32:1] thermometer;
+    logic [5:0]  count;
+    state_t      state;
+    logic [2:0]  bit_index;
+    logic [4:0]  skip;
+    logic        start_last;
 
     // ---- thermometer register ----------------------------------------------
-    // A group is clocked only on an edge where its taps differ from the
-    // register. T settles up to 8.1 ns after the edge at ss_cold, so the
-    // compare must stay short: it meets the gate's setup with 0.9 ns to spare
-    // in the kit's ss liberty, where a count of all 32 taps misses by 5 ns.
-    for (genvar g = 1; g <= GROUPS; g++) begin : group
-        assign group_changed[g] = T[GROUP*g -: GROUP] != thermometer[GROUP*g -: GROUP];
-
-        bucvtc_clock_gate gate (.CLK(CLK), .GATE(group_changed[g]), .GCLK(group_clock[g]));
-
-        always_ff @(posedge group_clock[g] or negedge RST_N) begin
-            if (!RST_N)
-                thermometer[GROUP*g -: GROUP] <= '0;
-            else
-                thermometer[GROUP*g -: GROUP] <= T[GROUP*g -: GROUP];
-        end
+    always_ff @(posedge CLK or negedge RST_N) begin
+        if (!RST_N)
+            thermometer <= '0;
+        else
+            thermometer <= T;
     end
 
     // ---- code decode -------------------------------------------------------
@@ -69,24 +51,10 @@ module bucvtc_control #(
     assign CODE = count[5] ? 5'd31 : count[4:0];
     assign OVER = thermometer[32];
 
-    // ---- search clock gate -------------------------------------------------
-    // Between searches the search registers hold still, and their clock is
-    // stopped.
-    assign searching = state != IDLE || (CAL_START && !start_last);
-
-    bucvtc_clock_gate search_gate (.CLK(CLK), .GATE(searching), .GCLK(search_clock));
-
     // ---- trim search -------------------------------------------------------
-    always_ff @(posedge CLK or negedge RST_N) begin
-        if (!RST_N)
-            start_last <= 1'b0;
-        else
-            start_last <= CAL_START;
-    end
-
     // Tap 16 is read straight from the TDC at the edge that ends the measured
     // conversion. The flops have held it since their sample, at least 2 ns.
-    always_ff @(posedge search_clock or negedge RST_N) begin
+    always_ff @(posedge CLK or negedge RST_N) begin
         if (!RST_N) begin
             state      <= IDLE;
             TRIM       <= TRIM_RESET;
@@ -94,7 +62,10 @@ module bucvtc_control #(
             CAL_DONE   <= 1'b0;
             bit_index  <= '0;
             skip       <= '0;
+            start_last <= 1'b0;
         end else begin
+            start_last <= CAL_START;
+
             case (state)
                 IDLE:
                     if (CAL_START && !start_last) begin
@@ -147,28 +118,5 @@ module bucvtc_control #(
             endcase
         end
     end
-
-endmodule
-
-// ---- clock gate ------------------------------------------------------------
-// Synthesis places the kit's latch-based gate. The model passes a clock pulse
-// when GATE was high at the end of the low phase before it, as the cell does.
-module bucvtc_clock_gate (
-    input  logic CLK,
-    input  logic GATE,
-    output logic GCLK
-);
-
-`ifdef SYNTHESIS
-    sky130_fd_sc_hd__dlclkp_1 cell (.CLK(CLK), .GATE(GATE), .GCLK(GCLK));
-`else
-    logic enabled;
-
-    always_latch
-        if (!CLK)
-            enabled <= GATE;
-
-    assign GCLK = CLK && enabled;
-`endif
 
 endmodule

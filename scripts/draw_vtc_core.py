@@ -497,8 +497,8 @@ def symmetric(bits):
 
 
 def floor_plan(devices):
-    """Rows, bottom first: the DA trim array with the ratioed stage and the
-    first two drivers of the delta line at its end, the DL trim array with the last driver at its end
+    """Rows, bottom first: the DA trim array with the first two drivers of the
+    delta line at its end, the DL trim array with the last driver at its end
     (so DB stays short), the V1 and V2 row, the matched starving devices, the
     bypass devices, then the clock stretcher."""
     remaining = list(devices)
@@ -531,8 +531,7 @@ def floor_plan(devices):
     rising, delta_p = unit_list(gated("VPS")), unit_list(gated("VPB"))
     matched = flanked(interleave([falling, delta_n])) + flanked(interleave([rising, delta_p]))
     bypass = pick(lambda device: device["l"] >= 4 and device["gate"] in SUPPLIES)
-    drivers_a = named("XRISE/XNE1", "XRISE/XCE", "XRISE/XNE4", "XRISE/XPE1", "XRISE/XPE3", "XRISE/XPE4",
-                      "XRISE/XPD1", "XRISE/XPD0", "XRISE/XND1", "XRISE/XND0")
+    drivers_a = named("XRISE/XPD1", "XRISE/XPD0", "XRISE/XND1", "XRISE/XND0")
     drivers_l = named("XRISE/XPD2", "XRISE/XND2")
 
     # V1 and V2 reach the XNOR from either side over equal lengths

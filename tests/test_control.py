@@ -124,7 +124,7 @@ module sweep;
         #12 $display("reset %b %b %b %b %b", code, over, trim, cal, cal_done);
         reset_n = 1'b1;
         for (int i = 0; i < COUNT; i++) begin
-            #{delay} taps = patterns[i];
+            taps = patterns[i];
             #1 $display("hold %b %b", code, over);
             @(posedge clock);
             #1 $display("code %h %b %b %b %b %b", taps, code, over, trim, cal, cal_done);
@@ -137,20 +137,14 @@ endmodule
 """
 
 
-# T changes 1 ns after an edge, or 8 ns after it as after a timeout sample at
-# ss_cold, where the register's clock gates have only the low phase left.
-DELAYS = {"early": 0, "late": 7}
-
-
-@pytest.fixture(scope="module", params=sorted(DELAYS))
-def sweep(request, tmp_path_factory):
-    folder = tmp_path_factory.mktemp(f"sweep_{request.param}")
+@pytest.fixture(scope="module")
+def sweep(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("sweep")
     generator = random.Random(1)
     patterns = [thermometer(position) for position in range(33)]
     patterns += [generator.getrandbits(32) for _ in range(16)]
-    patterns += [thermometer(20)] * 3 + [thermometer(3), thermometer(3) | 1 << 30, thermometer(3)]
     (folder / "patterns.hex").write_text("".join(f"{raw:08x}\n" for raw in patterns))
-    (folder / "sweep.sv").write_text(SWEEP_BENCH.format(count=len(patterns), delay=DELAYS[request.param]))
+    (folder / "sweep.sv").write_text(SWEEP_BENCH.format(count=len(patterns)))
     run([tool("iverilog"), "-g2012", "-o", folder / "sweep.vvp", folder / "sweep.sv", RTL], folder)
     lines = run([tool("vvp"), "-n", "sweep.vvp"], folder).split("\n")
     return patterns, [line.split() for line in lines if line.split()[:1] in (["reset"], ["hold"], ["code"])]
