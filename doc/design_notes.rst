@@ -725,5 +725,6 @@ check failed. The cause of either was not found in the time left. Both
 changes were withdrawn, the core, the logic and the open list are those of
 commit e1ee2e8 again, and notes 45 to 51 stand as recorded attempts. The
 same run read inl 1.34 LSB at tt, power 1.34 mW at tt (tdc 0.80, vtc_core
-0.39, logic 0.09 mW) and vtc_linearity 4.58 % at ff_hot, and met the
-remaining rows that it judged.
+0.39, logic 0.09 mW) and vtc_linearity 4.58 % at ff_hot. Its log named
+one more error without detail, and its report was not kept, so which row
+that was is not known.

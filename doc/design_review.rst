@@ -90,7 +90,9 @@ its severity, the fix and the test or run that covers it.
      - TRIM changing on the edge that starts a conversion corrupts it.
      - serious
      - TRIM changes only on conversions that the search discards.
-     - not built yet (trim search on the open list)
+     - CAL_WAIT of 5 conversions from the divider step bench at high R and
+       C (design notes 40); the rail ramp searches with the rail at 1.55
+       and 1.95 V at every corner (row trim_agreement)
    * - 12
      - The vtc bench loaded PWM with one TDC stage.
      - minor
@@ -127,7 +129,9 @@ stands.
      - The search must wait for the taps to settle to 0.1 LSB at high R and
        C before its first trial and before CAL_DONE, and is to be run with
        the rail at 1.55 and 1.95 V.
-     - not built yet (trim search on the open list)
+     - CAL_WAIT of 5 conversions from the divider step bench at high R and
+       C (design notes 40); the rail ramp searches with the rail at 1.55
+       and 1.95 V at every corner (row trim_agreement)
    * - 3
      - The TDC mismatch bench leaves out the flops' offsets, whose setup
        times differ for rising and falling data.
