@@ -130,5 +130,7 @@ The whole of `.ci/run` (set-up, 270 unit tests, logic netlist, layout, and
 76c5479, under the 45 minutes of the architecture's budget but over its aim
 of 30. With the extracted core a whole-converter conversion costs 17 to 19 s
 of one thread, and the ramp runs 140 conversions and the droop bench 30 at
-each corner.
+each corner. The run on a clean clone of commit 0f8dea0, with the same
+circuits, took 3027 s, over the 45 minutes: its power bench alone took
+2622 s against 1909 s before, and a ramp conversion 22.8 s of one thread.
 `make ramp` alone takes about 15 minutes on an idle machine.
