@@ -728,3 +728,103 @@ same run read inl 1.34 LSB at tt, power 1.34 mW at tt (tdc 0.80, vtc_core
 0.39, logic 0.09 mW) and vtc_linearity 4.58 % at ff_hot. Its log named
 one more error without detail, and its report was not kept, so which row
 that was is not known.
+
+53. The whole CI run is bound by processor time
+===============================================
+
+The whole CI run of commit 0f8dea0 took 3027 s against 2202 s for commit
+76c5479, with the same circuits. In it the benches filled the eight cores
+for the whole run: the tdc mismatch samples ran last, beside the power
+bench, and every bench then took longer on one thread than on an idle
+machine (a ramp conversion 22.8 s of one thread against 18 s). Splitting
+the power bench into runs side by side would therefore not shorten the
+whole run. Idle-machine timings (tt decks of that run, rerun alone):
+
+- ngspice spends 417 s of the power bench's set-up in subcircuit and
+  parameter expansion before the analysis starts; the logic's kit cells
+  alone take 175 s and a whole-converter deck with the logic in d_cosim
+  46 s. The expansion time grows faster than the number of devices.
+- A ramp segment of 13 conversions took 244 s. A 100 ps or 50 ps largest
+  time step cut that to 205 or 186 s, but moved the code at 2 or 1 of its
+  13 rail points, so the step was kept at 20 ps.
+- With d_cosim in the deck ngspice lowers its truncation tolerance trtol
+  from 7 to 1. Keeping 7 (``set xtrtol=7``) stopped the same segment with
+  "timestep too small" at 131 ns, and was not kept.
+- KLU in the power deck saved 6 to 8 % over its first 32 ns, but read the
+  logic's power over conversions 1 and 2 as 0.143 and 0.147 mW against
+  0.088 mW with the Sparse solver. The cause of that difference was not
+  found, and the deck keeps the Sparse solver.
+
+No change of the benches' work was made. The run time stays on the open
+list with the figure of the last run.
+
+54. A reset word at the top of the range
+========================================
+
+The first pulse at 1.50 V widens with the trim word. With the reset word at
+63 instead of 48 (vtc bench, extracted core, schematic divider) it reads
+0.517 ns at tt, 1.197 ns at ss_cold and 0.148 ns at ff_hot, where 48 gives
+no pulse; linearity reads 3.49, 1.68 and 4.45 % of span. The row is still
+missed at ff_hot, the reset word would sit at the end of the range, and
+the droop bench's codes would move by about 2.7 LSB at tt, so the word
+stayed at 48. This is the third attempt on first_pulse_150, after notes 44
+and 47.
+
+55. The VNS tap at 47/50 cost the tt gain
+=========================================
+
+Moving VNS from 45/50 to 47/50 of the rail gives the starving NMOS more
+overdrive and straightens tf, while VPS stays at 18/50, where the lvt PMOS
+still conducts at ss_cold (note 44). The compensation was sized for the new
+ratio (C_top 7.7 pF, C_mid 0.35 pF): a 100 mV rail step then stands within
+0.08 % at VNS and 0.04 % at VPS after 10 ns at tt, as before. The vtc bench
+(extracted core, reset word 48) read, at tt, ss_cold and ff_hot:
+
+- linearity 3.28, 1.13 and 4.33 % of span (3.27, 1.62 and 7.43 before);
+- gain ratio 0.893, 0.858 and 1.008 (0.974, 0.922 and 1.118 before);
+- first pulse at 1.50 V 0.657, 1.404 and 0.307 ns (0.319, 1.083 and none
+  before), which meets first_pulse_150 at every corner.
+
+The pulse at mid-scale was 3.0, 1.8 and 4.6 LSB wider, so four more
+unsampled stages (N = 20) held the code at the reference. The tdc bench at
+ss_cold read a timeout margin of 1.66 ns and the same parity error, 0.72
+LSB; the divider step bench at tt 4 conversions; the vtc_core bench 3.07,
+0.88 and 4.13 % of span. The rail ramp (schematic divider and TDC,
+extracted core) searched words 35, 9 and 43. At ss_cold and ff_hot it met
+every row it prints (end points 2.25 and 1.75 LSB, function 2 LSB), and
+the droop bench at ss_cold met both rows with an aperture of 2.4 ns. The
+planted bypass fault still failed gain_ratio at ss_cold (0.53). But at tt
+the lower gain moved both ends of the transfer: end points 2.75 LSB, INL
+1.15 LSB and a largest code error of 3 LSB, so function_typical (at most
+2 LSB) was missed, where the committed design meets it with 2.
+
+Raising VNB from 40/50 to 42/50 of VREF, which puts the TDC's NMOS
+overdrive back at 0.83 of the VTC's, shortened the TDC LSB by only 2.7 %
+at tt: the gain ratio read 0.915, 0.876 and 1.022, and since the delta
+line runs on VNB as well, the first pulse at ff_hot closed again. The
+change was withdrawn (branch attempt-work). It is the fourth attempt on
+first_pulse_150 and the second aimed at inl.
+
+56. VPS at 19/50 as well ran the ss_cold search to word 0
+=========================================================
+
+With VNS at 47/50, VPS at 19/50 (compensation resized, C_top 7.9 pF, C_mid
+0.39 pF) makes tr curve more and cancels more of tf. The vtc bench reads
+linearity 2.59, 1.35 and 3.95 % of span at tt, ss_cold and ff_hot, gain
+ratio 0.976, 0.987 and 1.059 and first pulse 0.735, 1.587 and 0.363 ns.
+But the pulse at ss_cold widens more than at the other corners, and the
+trim search at ss_cold ended at word 0 with N = 20 (codes 19 to 22 in the
+search) and with N = 24 (codes 16 to 19), where word 0 still reads above
+16. More stages would push the tt and ff_hot words past 63, so VPS stays
+at 18/50. This is the third attempt aimed at inl.
+
+57. What stopped the droop bench of the merged core
+===================================================
+
+On commit e1ee2e8 the droop bench at ss_cold finds the aperture at 2.3 ns
+(CI run of commit 0f8dea0), near the end of its phase window at 2.6 ns.
+The fall-side clock of note 45 delays the fall of V1 by 1.68 ns at
+ss_cold, and the sample with it, which would put the aperture past the
+window. That fits the step codes of note 52, which were still falling at
+the last phase. This is read from those figures; the merged core was not
+run again.

@@ -29,7 +29,8 @@ its severity, the fix and the test or run that covers it.
      - serious
      - N unsampled stages ahead of tap 1, so trim zero reads at most code 14
        and full trim at least code 17 at 1.75 V.
-     - ramp prints ``code_175_trim0`` and ``code_175_trim63``
+     - ramp's trim search at every corner, row trim_inside: the searched
+       words stay off 0 and 63, so tap 16 changes inside the trim range
    * - 2
      - A launch gate sends a pulse, whose tail erases about 5 taps by the
        sample.
