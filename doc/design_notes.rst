@@ -738,11 +738,12 @@ for the whole run: the tdc mismatch samples ran last, beside the power
 bench, and every bench then took longer on one thread than on an idle
 machine (a ramp conversion 22.8 s of one thread against 18 s). Splitting
 the power bench into runs side by side would therefore not shorten the
-whole run. Idle-machine timings (tt decks of that run, rerun alone):
+whole run. Timings of tt decks of that run, rerun three at a time on an
+otherwise idle machine:
 
 - ngspice spends 417 s of the power bench's set-up in subcircuit and
   parameter expansion before the analysis starts; the logic's kit cells
-  alone take 175 s and a whole-converter deck with the logic in d_cosim
+  alone take about 165 s and a whole-converter deck with the logic in d_cosim
   46 s. The expansion time grows faster than the number of devices.
 - A ramp segment of 13 conversions took 244 s. A 100 ps or 50 ps largest
   time step cut that to 205 or 186 s, but moved the code at 2 or 1 of its
@@ -750,7 +751,8 @@ whole run. Idle-machine timings (tt decks of that run, rerun alone):
 - With d_cosim in the deck ngspice lowers its truncation tolerance trtol
   from 7 to 1. Keeping 7 (``set xtrtol=7``) stopped the same segment with
   "timestep too small" at 131 ns, and was not kept.
-- KLU in the power deck saved 6 to 8 % over its first 32 ns, but read the
+- KLU in the power deck (with Gear or with trapezoidal integration) saved
+  6 to 8 % over its first 32 ns, but read the
   logic's power over conversions 1 and 2 as 0.143 and 0.147 mW against
   0.088 mW with the Sparse solver. The cause of that difference was not
   found, and the deck keeps the Sparse solver.
@@ -824,7 +826,6 @@ at 18/50. This is the third attempt aimed at inl.
 On commit e1ee2e8 the droop bench at ss_cold finds the aperture at 2.3 ns
 (CI run of commit 0f8dea0), near the end of its phase window at 2.6 ns.
 The fall-side clock of note 45 delays the fall of V1 by 1.68 ns at
-ss_cold, and the sample with it, which would put the aperture past the
-window. That fits the step codes of note 52, which were still falling at
-the last phase. This is read from those figures; the merged core was not
+ss_cold, which would put the aperture past the window. That fits the
+step codes of note 52, which were still falling at the last phase. This is read from those figures; the merged core was not
 run again.
