@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 RAMP    := build/signoff/bucvtc.sim.ramp/spec/ramp/tt
 
-.PHONY: setup rtl logic layout layout-plot test unit signoff ramp corners crossings clean
+.PHONY: setup rtl logic logic-bench layout layout-plot test unit signoff ramp corners crossings clean
 
 setup:
 	bash scripts/setup.sh
@@ -35,6 +35,10 @@ build/logic/bucvtc_control.spice: rtl/bucvtc_control.sv scripts/logic_spice.py
 	$(PYTHON) scripts/logic_spice.py build/logic/bucvtc_control.json $@
 
 logic: build/logic/bucvtc_control.spice
+
+# ---- logic in Icarus: testbench against the model, reset test --------------------
+logic-bench: setup
+	$(PYTHON) -m bucvtc.logic
 
 # ---- drawn VTC core ----------------------------------------------------------------
 CORE_CELLS := cells/vtc_core.spice cells/starved_fall.spice cells/rise_path.spice cells/pulse_former.spice

@@ -95,7 +95,7 @@ and always writes the plot, also when a row is missed.
 |---|---|
 | `signoff` | the project's sign-off command; `make test` runs it whole on each configuration |
 | ngspice 45 with its `ivlng` bridge | every bench |
-| Icarus Verilog 13 | the control logic in d_cosim and its tests |
+| Icarus Verilog 13 | the control logic in d_cosim, its testbench and reset test (`make logic-bench`), and its tests |
 | Yosys | the logic's gate-level netlist of kit cells for the power bench |
 | KLayout's `klayout.db` Python module | the drawn VTC core (`scripts/draw_vtc_core.py`) |
 | Magic, Netgen | DRC, extraction and LVS of the drawn core, through `signoff` |
@@ -112,8 +112,8 @@ which CI prints.
 |---|---|
 | `cells/` | one SPICE subcircuit a block: divider, starved_fall, rise_path, pulse_former, vtc_core, the TDC stages, tap inverter, line and TDC, and the top bucvtc |
 | `rtl/` | bucvtc_control in SystemVerilog: code register, ones count, trim search |
-| `benches/` | ngspice decks (vtc, tdc, divider step, kit devices, power, drawn core), their post scripts, the d_cosim wrapper of the logic, crossing corners |
-| `bucvtc/` | command benches (ramp, droop), measurements, segment runner |
+| `benches/` | ngspice decks (vtc, tdc, divider step, kit devices, power, drawn core), their post scripts, the d_cosim wrapper of the logic, the logic's testbench, reference model and reset test, crossing corners |
+| `bucvtc/` | command benches (ramp, droop, logic), measurements, segment runner |
 | `scripts/` | layout of the VTC core, plots, logic netlist, set-up, crossing runs |
 | `signoff/` | configurations, locked limits, open items |
 | `tests/` | pytest tests, test cases and planted faults |
