@@ -16,10 +16,10 @@ VDDTDC vdd_tdc   0  {vdd}
 VDDLOG vdd_logic 0  {vdd}
 
 * ---- inputs ----------------------------------------------------------------
-* 21 conversions on a rail ramp from 1.55 to 1.95 V; the first is discarded.
+* 11 conversions on a rail ramp from 1.55 to 1.95 V; the first is discarded.
 VREF  vref0  0  1.75
 RREF  vref0  vref 100
-VSNS  vsns0  0  PWL(0 1.55 11n 1.55 201n 1.95 220n 1.95)
+VSNS  vsns0  0  PWL(0 1.55 11n 1.55 101n 1.95 120n 1.95)
 RSNS  vsns0  vsense 1
 VCLK  clk0   0  PULSE(0 {vdd} 1n 50p 50p 4.95n 10n)
 RCLK  clk0   clk 50
@@ -72,18 +72,18 @@ CDONE  cal_done 0 5f
 * The trapezoidal method stopped on a clock edge at 171 ns (timestep too
 * small) with the gate-level logic in place, so Gear integration is used.
 .option method=gear
-.tran 20p 212n
+.tran 20p 117n
 .save i(vdddiv) i(vddvtc) i(vddtdc) i(vddlog) i(vref) i(vsns) i(vclk) v(vsns0) v(vref) v(clk)
 + v(code4) v(code3) v(code2) v(code1) v(code0) v(over)
 
-* ---- power over conversions 1 to 20 -----------------------------------------
-.meas tran p_div    avg par('-i(vdddiv)*vdd') from=11n to=211n
-.meas tran p_vtc    avg par('-i(vddvtc)*vdd') from=11n to=211n
-.meas tran p_tdc    avg par('-i(vddtdc)*vdd') from=11n to=211n
-.meas tran p_logic  avg par('-i(vddlog)*vdd') from=11n to=211n
-.meas tran p_ref    avg par('-i(vref)*1.75') from=11n to=211n
-.meas tran p_rail   avg par('-i(vsns)*v(vsns0)') from=11n to=211n
-.meas tran p_clock  avg par('-i(vclk)*v(clk)') from=11n to=211n
+* ---- power over conversions 1 to 10 -----------------------------------------
+.meas tran p_div    avg par('-i(vdddiv)*vdd') from=11n to=111n
+.meas tran p_vtc    avg par('-i(vddvtc)*vdd') from=11n to=111n
+.meas tran p_tdc    avg par('-i(vddtdc)*vdd') from=11n to=111n
+.meas tran p_logic  avg par('-i(vddlog)*vdd') from=11n to=111n
+.meas tran p_ref    avg par('-i(vref)*1.75') from=11n to=111n
+.meas tran p_rail   avg par('-i(vsns)*v(vsns0)') from=11n to=111n
+.meas tran p_clock  avg par('-i(vclk)*v(clk)') from=11n to=111n
 
 .meas tran divider_mw  param='(p_div+p_ref+p_rail)*1e3'
 .meas tran vtc_core_mw param='p_vtc*1e3'
@@ -99,11 +99,11 @@ CDONE  cal_done 0 5f
 .meas tran c2a find v(code2) at=26n
 .meas tran c1a find v(code1) at=26n
 .meas tran c0a find v(code0) at=26n
-.meas tran c4b find v(code4) at=206n
-.meas tran c3b find v(code3) at=206n
-.meas tran c2b find v(code2) at=206n
-.meas tran c1b find v(code1) at=206n
-.meas tran c0b find v(code0) at=206n
+.meas tran c4b find v(code4) at=116n
+.meas tran c3b find v(code3) at=116n
+.meas tran c2b find v(code2) at=116n
+.meas tran c1b find v(code1) at=116n
+.meas tran c0b find v(code0) at=116n
 .meas tran code_first param='16*(c4a>vdd/2)+8*(c3a>vdd/2)+4*(c2a>vdd/2)+2*(c1a>vdd/2)+(c0a>vdd/2)'
 .meas tran code_last  param='16*(c4b>vdd/2)+8*(c3b>vdd/2)+4*(c2b>vdd/2)+2*(c1b>vdd/2)+(c0b>vdd/2)'
 

@@ -7,6 +7,7 @@ tdc bench: timeout, launched, short and unlaunched conversions
 .include ../cells/tdc.spice
 
 .csparam vsup  = {vdd}
+.csparam mismatch = {MC_MM_SWITCH}
 .csparam vhalf = {vdd/2}
 
 * ---- supplies and bias -----------------------------------------------------
@@ -223,6 +224,12 @@ meas tran pwm_rise when v(pwm)=vhalf rise=1
 print vhalf
 wrdata sample_timeout.txt v(xdut.xline.sample)
 
+* A mismatch sample ends here, with the code widths of the timeout run. The
+* launched, short and unlaunched runs check the launch latch and the line's
+* timing at the corners; in every sample they would double the run.
+echo mismatch_sample = $&mismatch
+if mismatch < 0.5
+
 * ---- launched: the pulse ends between taps 16 and 17 -----------------------
 * The source edge of V2D is placed from the timeout run: the middle of taps
 * 16 and 17, less the path from the timeout edge to the far leaf and the
@@ -306,6 +313,7 @@ meas tran none_launch max v(xdut.xline.launch) from=0.3n to=9.5n
 meas tran none_v2d when v(v2d)=vhalf rise=1
 meas tran none_pwm when v(pwm)=vhalf rise=1
 wrdata sample_unlaunched.txt v(xdut.xline.sample)
+end
 .endc
 
 .end

@@ -151,7 +151,9 @@ XRP1B rp1 0 rp2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 p
 XRP1C rp2 0 rp3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XRP1D rp3 0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-.tran 10p 199.5n
+* A 20 ps step limit, as in the drawn-core bench, moved the printed figures
+* at tt by at most 0.03 % of span and 1 ps against a 10 ps limit.
+.tran 10p 199.5n 0 20p
 .save v(ckv) v(pwm) v(v1one) i(vin1) i(vin2) i(vip1) i(vip2)
 +     v(xvtc.v1) v(xvtc.v2)
 .save v(rtap1) v(rtap2) v(rtap3) v(rtap4) v(rtap5) v(rtap6) v(rtap7) v(rtap8)

@@ -829,3 +829,41 @@ The fall-side clock of note 45 delays the fall of V1 by 1.68 ns at
 ss_cold, which would put the aperture past the window. That fits the
 step codes of note 52, which were still falling at the last phase. This is read from those figures; the merged core was not
 run again.
+
+58. Cutting the processor time of a whole CI run
+================================================
+
+The whole CI run of commit aa41b5b took 3411 s on 8 cores, over the
+45 minutes. Its benches kept every core busy (note 53), so only less work
+shortens it. Each change below was timed at tt against the deck it
+replaces, with at most a few other runs on the machine.
+
+- The vtc bench with a 20 ps largest time step instead of 10 ps took 40.9 s
+  of one thread against 67.7 s at tt. Its figures moved by at most 0.03 % of
+  span and 1 ps (linearity 3.254 against 3.272 %, gain ratio 0.9747 against
+  0.9741, width_150 0.320 against 0.319 ns), so 20 ps is kept. A 40 ps step
+  took 20.7 s but read a gain ratio of 0.965 and a replica LSB of 48.86 ps,
+  and was dropped.
+- The tdc bench with a 20 ps step took 103 s against 126 s, but its parity
+  error fell from 0.114 to 0.063 LSB and its DNL from 0.096 to 0.067 LSB,
+  so the line's timing was no longer resolved. The tdc bench keeps 10 ps.
+- A mismatch sample of the tdc bench now runs the timeout conversion alone,
+  which gives every code width, the sample-tree and the line-clear figures.
+  The launched, short and unlaunched conversions check the launch latch and
+  its window at each corner, and repeating them in every sample doubled the
+  bench. The tdc bench at tt with its 30 samples took 1355 s of processor
+  time (5.4 minutes on 8 cores); the nominal tt figures are unchanged (LSB
+  47.87 ps, parity error 0.1137 LSB, no missing code in any sample).
+- The power bench converts 10 conversions of the 1.55 to 1.95 V ramp after
+  the discarded first one, in place of 20. Both cover the whole range.
+  At tt the bench took 870 s of one thread against 1909 s for 20
+  conversions on an idle machine (note 53), and read 1.31 mW in all
+  (tdc 0.80, vtc_core 0.32, logic 0.14, divider 0.05 mW) against 1.30 mW.
+- A logic stand-in that holds a fixed trim word with the search left out
+  saved 2 % on a ramp segment (162 against 166 s) when both ran side by
+  side, and read the same codes as the logic in d_cosim. That gain did not
+  pay for a second model of the logic, so it was not kept. With a 100 ps
+  step the same stand-in read three codes one low.
+- The two sign-off configurations now run side by side, so the drawn core's
+  benches fill the cores that the converter's single-thread power bench
+  leaves idle at the end of its run.

@@ -40,9 +40,17 @@ def sample_table(path, edges):
     np.savetxt(path, np.column_stack([time, value]), fmt="%.6e")
 
 
+CHECK_SERIES  = ("clock_mid", "mid", "late", "short", "none")
+CHECK_SCALARS = ("ckv_next", "tdc_current", "launch_late", "short_launch", "none_launch",
+                 "none_v2d", "none_pwm")
+
+
 def run_folder(folder, data=None, clocks=None, mid_ones=16, full_ones=32, none_ones=0,
-               short_ones=0, edges=None, drop=(), replace=None):
-    """Run folder of one tdc bench run: its log and its sample tables."""
+               short_ones=0, edges=None, drop=(), replace=None, sample=False):
+    """Run folder of one tdc bench run: its log and its sample tables.
+
+    A mismatch sample runs the timeout conversion alone.
+    """
     data = line() if data is None else np.asarray(data)
     clocks = np.full(32, CLOCK) if clocks is None else np.asarray(clocks)
     # the launched run clocks the flops so that exactly mid_ones decide in time
@@ -59,7 +67,10 @@ def run_folder(folder, data=None, clocks=None, mid_ones=16, full_ones=32, none_o
         "tdc_current": -2.0e-4, "launch_late": 1e-8, "short_launch": 1.79,
         "none_launch": 7e-3, "none_v2d": 1.51e-9, "none_pwm": 1.50e-9,
     }
-    lines = []
+    if sample:
+        series = {name: values for name, values in series.items() if name not in CHECK_SERIES}
+        scalars = {name: value for name, value in scalars.items() if name not in CHECK_SCALARS}
+    lines = [f"mismatch_sample = {int(sample)}"]
     for prefix, values in series.items():
         for k, value in enumerate(values, start=1):
             lines.append(f"{prefix}{k}              =  {value:.6e}")
@@ -73,7 +84,7 @@ def run_folder(folder, data=None, clocks=None, mid_ones=16, full_ones=32, none_o
     (folder / "run.log").write_text(text)
 
     edges = edges or {}
-    for run in ("timeout", "launched", "short", "unlaunched"):
+    for run in ("timeout",) if sample else ("timeout", "launched", "short", "unlaunched"):
         if run in drop:
             continue
         sample_table(folder / f"sample_{run}.txt", edges.get(run, 1))
@@ -299,3 +310,51 @@ def test_post_fails_without_a_log(tmp_path):
     result = run_post(tmp_path)
     assert result.returncode != 0
     assert "cannot read" in result.stderr
+
+
+# ---- mismatch sample -----------------------------------------------------------
+
+def test_sample_prints_the_timeout_figures_alone(tmp_path):
+    clocks = np.where(np.arange(32) % 2 == 0, CLOCK + 5e-12, CLOCK)
+    run_folder(tmp_path, clocks=clocks, sample=True)
+    result = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = tdc_codes.read_figures(result.stdout, ["lsb_ps", "missing_codes", "parity_error_lsb"])
+    mean = (16 * 61 + 15 * 51) / 31
+    assert figures["lsb_ps"] == pytest.approx(mean, rel=1e-3)
+    assert figures["parity_error_lsb"] == pytest.approx(10 / mean, rel=2e-3)
+    assert "mismatch sample" in result.stdout
+    assert "code_launched" not in result.stdout
+    assert "tdc_current_ua" not in result.stdout
+
+
+def test_sample_still_checks_its_timeout_conversion(tmp_path):
+    run_folder(tmp_path, sample=True, edges={"timeout": 2})
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "rose 2 times in the timeout" in result.stderr
+
+    run_folder(tmp_path, sample=True, full_ones=30)
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "timeout conversion read 30 ones" in result.stderr
+
+
+def test_corner_run_without_its_check_runs_fails(tmp_path):
+    run_folder(tmp_path, sample=True)
+    (tmp_path / "run.log").write_text((tmp_path / "run.log").read_text().replace(
+        "mismatch_sample = 1", "mismatch_sample = 0"))
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "missing" in result.stderr
+
+
+@pytest.mark.parametrize("flag", ["mismatch_sample = 2", "mismatch_sample = one", ""])
+def test_garbled_or_missing_sample_flag_fails(tmp_path, flag):
+    run_folder(tmp_path)
+    (tmp_path / "run.log").write_text((tmp_path / "run.log").read_text().replace(
+        "mismatch_sample = 0", flag))
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "mismatch_sample" in result.stderr
+    assert "lsb_ps" not in result.stdout
