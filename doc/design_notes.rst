@@ -864,6 +864,10 @@ replaces, with at most a few other runs on the machine.
   side, and read the same codes as the logic in d_cosim. That gain did not
   pay for a second model of the logic, so it was not kept. With a 100 ps
   step the same stand-in read three codes one low.
+- The ramp runs its 65 rail points as four segments instead of seven. Each
+  segment deck spends about 60 s of one thread on netlist expansion and one
+  conversion on its warm-up, so this saves about 230 s of processor time a
+  corner. This was not timed apart from the whole CI run.
 - The two sign-off configurations now run side by side, so the drawn core's
   benches fill the cores that the converter's single-thread power bench
   leaves idle at the end of its run.
