@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 RAMP    := build/signoff/bucvtc.sim.ramp/spec/ramp/tt
 
-.PHONY: setup rtl logic layout layout-plot test unit signoff ramp corners crossings clean
+.PHONY: setup rtl logic layout layout-plot test unit signoff ramp corners crossings model-corners model-mismatch clean
 
 setup:
 	bash scripts/setup.sh
@@ -77,6 +77,14 @@ corners: setup rtl
 	for corner in tt ss_cold ff_hot; do \
 	  $(SIGNOFF) sim signoff/bucvtc.toml vtc --corner $$corner --samples 0; \
 	done
+
+# Python model at every corner, and over 30 mismatch samples of its block
+# decks at tt; tables are printed and written to build/model_*.csv
+model-corners: setup rtl layout
+	$(PYTHON) scripts/model_records.py corners
+
+model-mismatch: setup rtl layout
+	$(PYTHON) scripts/model_records.py mismatch --samples 30
 
 # Short block benches at the range crossings; results go to the design notes
 crossings: setup rtl

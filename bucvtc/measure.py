@@ -156,6 +156,12 @@ def inl_lsb(levels):
     return float(np.max(np.abs(inl_profile(levels))))
 
 
+def dnl_profile(levels):
+    """Widths of codes 1 to 30 in LSB of the fitted slope, less one."""
+    inl = inl_profile(levels)
+    return np.diff(inl)
+
+
 def model_inl_agreement_lsb(inl_a, inl_b):
     first = _array(inl_a, "inl_a")
     second = _array(inl_b, "inl_b")

@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from bucvtc import converter, measure, spicerun
+from bucvtc import blocks, converter, measure, spicerun
 
 START, STOP  = 1.50, 2.00
 STEP         = measure.LSB / 2          # V a conversion, the coarsest that still shows a missing code
@@ -76,12 +76,21 @@ def main():
         run = folder / f"search{int(round(rail * 100))}"
         measures = converter.word_measures(converter.edge(searched) + converter.READ)
         jobs.append((run, converter.deck(inputs, run, reset_image, [(0.0, rail)], searched, measures, start=START_AT)))
-    print(f"ramp: trim search at {SEARCH_RAILS[0]} and {SEARCH_RAILS[1]} V, {searched} conversions each", flush=True)
+    searches = len(jobs)
+
+    # The model's block decks share the search wave, whose two runs leave
+    # most of the machine's slots free.
+    try:
+        jobs += blocks.jobs(inputs, folder / "blocks", blocks.TRANSFER_DECKS)
+    except ValueError as error:
+        sys.exit(f"ramp: model decks: {error}")
+    print(f"ramp: trim search at {SEARCH_RAILS[0]} and {SEARCH_RAILS[1]} V, {searched} conversions each, "
+          f"beside the model's {len(blocks.TRANSFER_DECKS)} block decks", flush=True)
     logs = run_wave(jobs)
 
     words = []
     try:
-        for (run, _), log in zip(jobs, logs):
+        for (run, _), log in zip(jobs[:searches], logs[:searches]):
             conversions += converter.sample_check(run, searched, vdd)
             converter.codes(measure.read_figures(log, converter.code_names(searched)), searched, vdd)
             words.append(converter.search_result(measure.read_figures(log, converter.word_names()), vdd))
@@ -122,7 +131,8 @@ def main():
                 for (run, _), log, count in zip(jobs, logs, [count for _, count in plans] + [OVER_RUN] * len(OVER_RANGE))]
     margin_reading = checked(jobs[-1][0], logs[-1], 1, vdd, problems, sampled=2, names=MARGIN_NAMES)
     conversions += sum(count for _, count in plans) + OVER_RUN * len(OVER_RANGE) + 2
-    cpu = spicerun.child_cpu_seconds() - cpu_before
+    model_cpu = blocks.cpu_seconds(folder / "blocks", blocks.TRANSFER_DECKS)
+    cpu = spicerun.child_cpu_seconds() - cpu_before - model_cpu
 
     results["trim_word_155"] = words[0]
     results["trim_word_195"] = words[1]
@@ -144,6 +154,7 @@ def main():
             results["inl_lsb"] = measure.inl_lsb(levels)
         else:
             print("note: INL is not computed because a transition lies outside the ramp")
+        results.update(model_figures(folder / "blocks", inputs, vdd, rails, word, levels, problems))
 
     for rail, reading in zip(OVER_RANGE, readings[len(plans):]):
         if reading is not None:
@@ -159,10 +170,33 @@ def main():
 
     results["conversions"] = conversions
     results["cpu_s_per_conversion"] = cpu / conversions
+    print(f"note: {blocks.cpu_note(folder / 'blocks', blocks.TRANSFER_DECKS)}, "
+          f"left out of cpu_s_per_conversion")
     for name, value in results.items():
         print(f"{name} = {value:.6g}")
     if problems:
         sys.exit("ramp: " + "; ".join(problems))
+
+
+def model_figures(folder, inputs, vdd, rails, word, levels, problems):
+    """Model INL on the ramp's own rails at the transistors' searched word, and its agreement."""
+    print("note: model_ figures come from the Python model on the block decks of this corner, "
+          "with the word that the transistors searched applied to the model", flush=True)
+    figures = {}
+    try:
+        built = blocks.converter_model(folder, inputs, vdd)
+        figures["model_trim_word"] = built.search()
+        model_inl = measure.inl_profile(measure.transition_levels(rails, built.codes(rails, word)[0]))
+        figures["model_inl_lsb"] = float(np.max(np.abs(model_inl)))
+        print("note: model INL, T1 to T31: " + " ".join(f"{value:+.2f}" for value in model_inl), flush=True)
+        if np.isfinite(levels).all():
+            transistor_inl = measure.inl_profile(levels)
+            print("note: transistor INL, T1 to T31: " + " ".join(f"{value:+.2f}" for value in transistor_inl),
+                  flush=True)
+            figures["model_inl_agreement_lsb"] = measure.model_inl_agreement_lsb(model_inl, transistor_inl)
+    except (ValueError, spicerun.SimulationError) as error:
+        problems.append(f"model: {error}")
+    return figures
 
 
 def checked(run, log, count, vdd, problems, sampled=None, names=()):

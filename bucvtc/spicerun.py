@@ -25,6 +25,9 @@ ERROR = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too 
 FAILED_MEASURE = re.compile(r"^\s*error:\s+measure\s", re.I)
 
 
+CPU_FILE = "cpu_seconds"
+
+
 class SimulationError(RuntimeError):
     pass
 
@@ -77,13 +80,23 @@ def _run(folder, deck_text):
     if program is None:
         raise SimulationError(f"ngspice is not on PATH, so {folder} was not simulated")
     command = [program, deck.name] if OWN_RUN.search(deck_text) else [program, "-b", deck.name]
-    done = subprocess.run(command, cwd=folder, capture_output=True, text=True,
-                          stdin=subprocess.DEVNULL, env=os.environ | {"OMP_NUM_THREADS": "1"})
-    log = done.stdout + done.stderr
+
+    # The child is reaped with wait4 for its own processor time, so its output
+    # goes to files rather than pipes that would need reading while it runs.
+    output, errors = folder / "ngspice.out", folder / "ngspice.err"
+    with open(output, "w") as out, open(errors, "w") as err:
+        child = subprocess.Popen(command, cwd=folder, stdout=out, stderr=err, stdin=subprocess.DEVNULL,
+                                 env=os.environ | {"OMP_NUM_THREADS": "1"})
+        _, status, usage = os.wait4(child.pid, 0)
+    child.returncode = os.waitstatus_to_exitcode(status)
+    (folder / CPU_FILE).write_text(f"{usage.ru_utime + usage.ru_stime:.3f}\n")
+    log = output.read_text(errors="replace") + errors.read_text(errors="replace")
+    output.unlink()
+    errors.unlink()
     (folder / "run.log").write_text(log)
     bad = [line.strip() for line in log.splitlines() if ERROR.search(line) and not FAILED_MEASURE.match(line)]
-    if done.returncode != 0 or bad:
-        reason = bad[0] if bad else f"exit code {done.returncode}"
+    if child.returncode != 0 or bad:
+        reason = bad[0] if bad else f"exit code {child.returncode}"
         raise SimulationError(f"ngspice failed in {folder}: {reason}")
     return log
 
@@ -110,6 +123,15 @@ def run_all(jobs, progress=None):
         if not future.cancelled() and future.exception() is not None:
             raise future.exception()
     return [future.result() for future in futures]
+
+
+def run_cpu_seconds(folder):
+    """Processor time of the ngspice run in a folder, as its run recorded it."""
+    path = pathlib.Path(folder) / CPU_FILE
+    try:
+        return float(path.read_text())
+    except (OSError, ValueError) as error:
+        raise SimulationError(f"no processor time recorded in {folder}: {error}") from None
 
 
 def child_cpu_seconds():

@@ -53,6 +53,21 @@ def decisions(data, clocks):
     return data - clocks
 
 
+def thresholds(data, launch, clocks, sample):
+    """Pulse width at the TDC inputs above which each flop reads 1 (s).
+
+    data are the flops' data crossings after a launch at time launch (PWM
+    rising), and clocks their clock crossings after a sample at time sample
+    (V2D rising), so both paths and each flop's own offset are in the figure.
+    """
+    data = _vector(data, "data")
+    clocks = _vector(clocks, "clocks", data.size)
+    for label, value in (("launch", launch), ("sample", sample)):
+        if not np.isfinite(value):
+            raise ValueError(f"the {label} time is not finite")
+    return (data - launch) - (clocks - sample)
+
+
 def code_widths(decisions_s):
     """Widths of the codes of a ones count, which sorts the decisions."""
     return np.diff(np.sort(_vector(decisions_s, "decisions")))

@@ -153,6 +153,31 @@ def test_inl_picks_the_larger_magnitude_in_both_orders():
         assert measure.inl_lsb(levels) == pytest.approx(abs(profile[20]))
 
 
+@pytest.mark.parametrize("sign", [1, -1])
+def test_dnl_of_one_displaced_level(sign):
+    # T16 moved by a quarter LSB widens one code and narrows the next
+    levels = measure.IDEAL_LEVELS.copy()
+    levels[15] += sign * 0.25 * measure.LSB
+    profile = measure.dnl_profile(levels)
+    assert profile.size == 30
+    assert profile[14] == pytest.approx(sign * 0.25)
+    assert profile[15] == pytest.approx(-sign * 0.25)
+    assert abs(profile[0]) < 1e-9
+
+
+def test_dnl_is_in_lsb_of_the_fitted_slope():
+    levels = measure.RAIL_LOW + 2 * measure.LSB * np.arange(1, 32)
+    levels[15] += measure.LSB
+    assert measure.dnl_profile(levels)[14] == pytest.approx(0.5)
+
+
+def test_dnl_needs_every_level():
+    levels = measure.IDEAL_LEVELS.copy()
+    levels[3] = np.nan
+    with pytest.raises(ValueError):
+        measure.dnl_profile(levels)
+
+
 def test_model_agreement_picks_the_larger_difference_in_both_orders():
     first = [0.1, -0.2, 0.3]
     second = [0.0, 0.4, 0.2]

@@ -113,6 +113,24 @@ def test_clock_and_data_enter_with_their_signs():
     assert widths[15] == pytest.approx(LSB - 20e-12, abs=1e-16)
 
 
+def test_thresholds_take_both_paths_with_their_signs():
+    # data 0.5 ns after a launch at 1 ns, clock 0.2 ns after a sample at 3 ns
+    data = 1.5e-9 + np.arange(32) * LSB
+    clocks = np.full(32, 3.2e-9)
+    levels = tdc_codes.thresholds(data, 1.0e-9, clocks, 3.0e-9)
+    assert levels[0] == pytest.approx(0.3e-9)
+    assert np.diff(levels) == pytest.approx(np.full(31, LSB))
+    assert tdc_codes.thresholds(data, 1.2e-9, clocks, 3.0e-9)[0] == pytest.approx(0.1e-9)
+    assert tdc_codes.thresholds(data, 1.0e-9, clocks, 3.1e-9)[0] == pytest.approx(0.4e-9)
+
+
+@pytest.mark.parametrize("launch, clocks", [(np.nan, np.full(32, 3e-9)), (1e-9, np.full(31, 3e-9)),
+                                            (1e-9, np.full(32, np.nan))])
+def test_thresholds_of_garbled_times_fail(launch, clocks):
+    with pytest.raises(ValueError):
+        tdc_codes.thresholds(np.full(32, 2e-9), launch, clocks, 3e-9)
+
+
 def test_narrow_code_counts_as_missing():
     for narrow, missing in ((0.05, 1), (0.15, 0)):
         widths = np.full(31, LSB)
