@@ -82,13 +82,15 @@ corners: setup rtl
 	  $(SIGNOFF) sim signoff/bucvtc.toml vtc --corner $$corner --samples 0; \
 	done
 
-# Python model at every corner, and over 30 mismatch samples of its block
-# decks at tt; tables are printed and written to build/model_*.csv
+# Python model at every corner, and its transfer over 30 mismatch samples of
+# its block decks at tt. The tables go to doc/model_corners.rst and
+# doc/model_mismatch.rst for the datasheet, and to build/model_*.csv.
+RECORD_CORES ?=
 model-corners: setup rtl layout
-	$(PYTHON) scripts/model_records.py corners
+	$(PYTHON) scripts/model_records.py corners $(if $(RECORD_CORES),--cores $(RECORD_CORES))
 
 model-mismatch: setup rtl layout
-	$(PYTHON) scripts/model_records.py mismatch --samples 30
+	$(PYTHON) scripts/model_records.py mismatch --samples 30 $(if $(RECORD_CORES),--cores $(RECORD_CORES))
 
 # Short block benches at the range crossings; results go to the design notes
 crossings: setup rtl

@@ -9,7 +9,8 @@ noise bench: starved stages of the VTC and the TDC at their switching points
 * each stage's delay and its output slope at half supply, and a second one
 * with both string tops 20 mV higher its delay per volt of its tap. Each
 * stage is then held at its switching point, found by a DC sweep, and
-* .noise gives the density at its output and at each tap.
+* .noise gives the density at its output and at each tap. A short line of
+* TDC stages gives the code width that the jitter is expressed in.
 *
 * The tRISE inverter is cut from the rise_path netlist at run time into
 * trise_stage.spice, since rise_path holds it with the delta line in one
@@ -76,6 +77,36 @@ XNEL  nexte      vdd 0 tdc_d_load
 CWE   tape 0 2f
 CWEI  inve 0 1f
 
+* ---- code width: two stage pairs driven by a fifth, taps loaded as in the line ----------
+VINL  inl    0  PULSE(0 {vdd} 0.5n 100p 100p 8n 20n)
+XL0   inl   line0 vnb vdd vdd 0 tdc_stage_n
+XL1   line0 line1 vpb lo  vdd 0 tdc_stage_p
+XL2   line1 line2 vnb vdd vdd 0 tdc_stage_n
+XL3   line2 line3 vpb lo  vdd 0 tdc_stage_p
+XL4   line3 line4 vnb vdd vdd 0 tdc_stage_n
+XLI0  line0 lineinv0 vdd 0 tdc_tap_inv
+XLL0  line0          vdd 0 tdc_d_load
+XLD0  lineinv0       vdd 0 tdc_d_load
+XLI1  line1 lineinv1 vdd 0 tdc_tap_inv
+XLL1  lineinv1       vdd 0 tdc_d_load
+XLD1  line1          vdd 0 tdc_d_load
+XLI2  line2 lineinv2 vdd 0 tdc_tap_inv
+XLL2  line2          vdd 0 tdc_d_load
+XLD2  lineinv2       vdd 0 tdc_d_load
+XLI3  line3 lineinv3 vdd 0 tdc_tap_inv
+XLL3  lineinv3       vdd 0 tdc_d_load
+XLD3  line3          vdd 0 tdc_d_load
+XLL4  line4          vdd 0 tdc_d_load
+CWL0  line0 0 2f
+CWL1  line1 0 2f
+CWL2  line2 0 2f
+CWL3  line3 0 2f
+CWL4  line4 0 2f
+CWLI0 lineinv0 0 1f
+CWLI1 lineinv1 0 1f
+CWLI2 lineinv2 0 1f
+CWLI3 lineinv3 0 1f
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -103,6 +134,8 @@ meas tran start_e when v(ine)=vhalf fall=1
 meas tran cross_e when v(tape)=vhalf rise=1
 let rate_e = deriv(v(tape))
 meas tran slope_e find rate_e when v(tape)=vhalf rise=1
+meas tran line_first when v(line1)=vhalf rise=1
+meas tran line_last when v(line3)=vhalf rise=1
 meas tran tap_vns find v(vns) at=0.4n
 meas tran tap_vps find v(vps) at=0.4n
 meas tran tap_vnb find v(vnb) at=0.4n
@@ -129,44 +162,44 @@ meas tran raised_tap_vpb find v(vpb) at=0.4n
 alter vsns dc = $&rail
 alter vref dc = $&rail
 
-* ---- switching points: a coarse sweep, then 20 uV steps around it -------------------
+* ---- switching points: a coarse sweep, then 0.1 mV steps around it -------------------
 dc vcka 0 $&vsup 5m
 meas dc coarse_a when v(v1a)=vhalf fall=1
-let low = coarse_a - 0.01
-let high = coarse_a + 0.01
-dc vcka $&low $&high 20u
+let low = coarse_a - 0.006
+let high = coarse_a + 0.006
+dc vcka $&low $&high 100u
 meas dc input_a when v(v1a)=vhalf fall=1
 alter vcka dc = $&input_a
 
 dc vdlb 0 $&vsup 5m
 meas dc coarse_b when v(v2b)=vhalf fall=1
-let low = coarse_b - 0.01
-let high = coarse_b + 0.01
-dc vdlb $&low $&high 20u
+let low = coarse_b - 0.006
+let high = coarse_b + 0.006
+dc vdlb $&low $&high 100u
 meas dc input_b when v(v2b)=vhalf fall=1
 alter vdlb dc = $&input_b
 
 dc vckc 0 $&vsup 5m
 meas dc coarse_c when v(xdc.da)=vhalf fall=1
-let low = coarse_c - 0.01
-let high = coarse_c + 0.01
-dc vckc $&low $&high 20u
+let low = coarse_c - 0.006
+let high = coarse_c + 0.006
+dc vckc $&low $&high 100u
 meas dc input_c when v(xdc.da)=vhalf fall=1
 alter vckc dc = $&input_c
 
 dc vind 0 $&vsup 5m
 meas dc coarse_d when v(tapd)=vhalf fall=1
-let low = coarse_d - 0.01
-let high = coarse_d + 0.01
-dc vind $&low $&high 20u
+let low = coarse_d - 0.006
+let high = coarse_d + 0.006
+dc vind $&low $&high 100u
 meas dc input_d when v(tapd)=vhalf fall=1
 alter vind dc = $&input_d
 
 dc vine 0 $&vsup 5m
 meas dc coarse_e when v(tape)=vhalf fall=1
-let low = coarse_e - 0.01
-let high = coarse_e + 0.01
-dc vine $&low $&high 20u
+let low = coarse_e - 0.006
+let high = coarse_e + 0.006
+dc vine $&low $&high 100u
 meas dc input_e when v(tape)=vhalf fall=1
 alter vine dc = $&input_e
 
@@ -183,39 +216,39 @@ print vhalf
 * Plots are cleared before each noise run, so that its densities always
 * land in plot noise1.
 destroy all
-noise v(v1a) vcka dec 40 1e4 1e11
+noise v(v1a) vcka dec 20 1e4 1e11
 setplot noise1
 wrdata noise_a.txt onoise_spectrum
 destroy all
-noise v(v2b) vdlb dec 40 1e4 1e11
+noise v(v2b) vdlb dec 20 1e4 1e11
 setplot noise1
 wrdata noise_b.txt onoise_spectrum
 destroy all
-noise v(xdc.da) vckc dec 40 1e4 1e11
+noise v(xdc.da) vckc dec 20 1e4 1e11
 setplot noise1
 wrdata noise_c.txt onoise_spectrum
 destroy all
-noise v(tapd) vind dec 40 1e4 1e11
+noise v(tapd) vind dec 20 1e4 1e11
 setplot noise1
 wrdata noise_d.txt onoise_spectrum
 destroy all
-noise v(tape) vine dec 40 1e4 1e11
+noise v(tape) vine dec 20 1e4 1e11
 setplot noise1
 wrdata noise_e.txt onoise_spectrum
 destroy all
-noise v(vns) vcka dec 40 1e4 1e11
+noise v(vns) vcka dec 20 1e4 1e11
 setplot noise1
 wrdata noise_vns.txt onoise_spectrum
 destroy all
-noise v(vps) vcka dec 40 1e4 1e11
+noise v(vps) vcka dec 20 1e4 1e11
 setplot noise1
 wrdata noise_vps.txt onoise_spectrum
 destroy all
-noise v(vnb) vcka dec 40 1e4 1e11
+noise v(vnb) vcka dec 20 1e4 1e11
 setplot noise1
 wrdata noise_vnb.txt onoise_spectrum
 destroy all
-noise v(vpb) vcka dec 40 1e4 1e11
+noise v(vpb) vcka dec 20 1e4 1e11
 setplot noise1
 wrdata noise_vpb.txt onoise_spectrum
 .endc

@@ -276,7 +276,6 @@ meas tran launch_late find v(xdut.xline.launch) at=10.1n
 meas tran mid_root when v(xdut.xline.sample)=vhalf rise=1
 meas tran ckv_rise when v(ckv)=vhalf rise=1
 meas tran ckv_next when v(ckv)=vhalf rise=2
-meas tran launched_v2d when v(v2d)=vhalf rise=1
 meas tran tdc_current avg i(vtdc) from=ckv_rise to=ckv_next
 wrdata sample_launched.txt v(xdut.xline.sample)
 

@@ -313,26 +313,6 @@ XRP1D rp3 0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 p
 .meas tran pwr19  when v(pwm)='vdd/2' rise=1 td=1.9050e-07
 .meas tran pwf19  when v(pwm)='vdd/2' fall=1 td=1.9050e-07
 .meas tran one19  when v(v1one)='vdd/2' fall=1 td=1.9050e-07
-* V2D, the TDC's sample input, for the Python model
-.meas tran v2d1   when v(v2d)='vdd/2' rise=1 td=1.0500e-08
-.meas tran v2d2   when v(v2d)='vdd/2' rise=1 td=2.0500e-08
-.meas tran v2d3   when v(v2d)='vdd/2' rise=1 td=3.0500e-08
-.meas tran v2d4   when v(v2d)='vdd/2' rise=1 td=4.0500e-08
-.meas tran v2d5   when v(v2d)='vdd/2' rise=1 td=5.0500e-08
-.meas tran v2d6   when v(v2d)='vdd/2' rise=1 td=6.0500e-08
-.meas tran v2d7   when v(v2d)='vdd/2' rise=1 td=7.0500e-08
-.meas tran v2d8   when v(v2d)='vdd/2' rise=1 td=8.0500e-08
-.meas tran v2d9   when v(v2d)='vdd/2' rise=1 td=9.0500e-08
-.meas tran v2d10  when v(v2d)='vdd/2' rise=1 td=1.0050e-07
-.meas tran v2d11  when v(v2d)='vdd/2' rise=1 td=1.1050e-07
-.meas tran v2d12  when v(v2d)='vdd/2' rise=1 td=1.2050e-07
-.meas tran v2d13  when v(v2d)='vdd/2' rise=1 td=1.3050e-07
-.meas tran v2d14  when v(v2d)='vdd/2' rise=1 td=1.4050e-07
-.meas tran v2d15  when v(v2d)='vdd/2' rise=1 td=1.5050e-07
-.meas tran v2d16  when v(v2d)='vdd/2' rise=1 td=1.6050e-07
-.meas tran v2d17  when v(v2d)='vdd/2' rise=1 td=1.7050e-07
-.meas tran v2d18  when v(v2d)='vdd/2' rise=1 td=1.8050e-07
-.meas tran v2d19  when v(v2d)='vdd/2' rise=1 td=1.9050e-07
 * tap arrivals of the edge launched at 1.95 V
 .meas tran tap1 when v(rtap1)='vdd/2' fall=1 td=1.7050e-07
 .meas tran tap2 when v(rtap2)='vdd/2' rise=1 td=1.7050e-07

@@ -2,7 +2,6 @@
 # blocks.py    block decks of the model at the sign-off corner
 # ============================================================================
 
-import importlib.util
 import pathlib
 import re
 
@@ -11,29 +10,25 @@ import numpy as np
 from bucvtc import converter, measure, model, spicerun, tdc_codes
 
 BENCHES        = converter.ROOT / "benches"
-TRANSFER_DECKS = ("vtc", "tdc", "divider_step", "trim_step")
-ALL_DECKS      = TRANSFER_DECKS + ("noise",)
+TRANSFER_DECKS = ("vtc_edges", "tdc_thresholds", "divider_taps", "trim_step")
+NOISE_DECKS    = ("noise",)
+ALL_DECKS      = TRANSFER_DECKS + NOISE_DECKS
 TRISE_FILE     = "trise_stage.spice"
-SETTLED_READS  = 10         # last reads of a divider step segment, averaged
-HELD_TOLERANCE = 0.05       # of the supply: a held stage output this far from half supply fails
+SENSE_RAILS    = (1.50, 2.00)   # V, rails of the divider taps bench with CAL low
+CAL_REFERENCE  = 1.75           # V, VREF there with CAL high
+HELD_TOLERANCE = 0.05           # of the supply: a held stage output this far from half supply fails
+TAP_FLOOR      = 2e-9           # V/sqrt(Hz), least tap density at the bottom of the noise sweep
 
 KIT_LIBRARY    = re.compile(r"sky130_fd_sc_hd\.spice")
 KIT_CELL       = re.compile(r"sky130_fd_sc_hd__\w+")
 INCLUDE        = re.compile(r"^\s*\.include\s+(\S+)", re.I)
 SUBCKT         = re.compile(r"(?mi)^\s*\.subckt\s+(\S+)")
+EDGE_LABEL     = re.compile(r"(?mi)^\*\s*conversion\s+(\d+),\s*rail\s+(\d+\.\d+)\s*V\s*$")
+EDGE_EVENTS    = ("ckv", "ckvf", "v1f", "v2r", "pwr", "pwf", "v2d")
 
 # noise bench stage letters: model name and bias tap
 STAGES = {"a": ("fall", "vns"), "b": ("rise", "vps"), "c": ("delta", "vnb"),
           "d": ("stage_n", "vnb"), "e": ("stage_p", "vpb")}
-
-
-def post_script(name):
-    """A bench's post script from benches/, loaded as a module."""
-    path = BENCHES / f"{name}_post.py"
-    spec = importlib.util.spec_from_file_location(f"{name}_post", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 # ============================================================================
@@ -144,61 +139,63 @@ def deck_word(text):
 
 
 def divider(text):
-    """Settled taps of the divider step bench, sense mode and CAL mode."""
-    post = post_script("divider_step")
-    names = [f"{tap}_{segment}_{read}" for segment in post.SEGMENTS for tap in ("vns", "vps")
-             for read in range(post.READS - SETTLED_READS + 1, post.READS + 1)]
-    found = measure.read_figures(text, names)
+    """Divider taps from the divider taps bench, sense mode at two rails and CAL mode."""
+    labels = [f"{mode}_{tap}_{int(round(rail * 100))}" for mode, rail in
+              [("sense", rail) for rail in SENSE_RAILS] + [("cal", CAL_REFERENCE)] for tap in ("vns", "vps")]
+    found = measure.read_figures(text, labels)
 
-    def settled(tap, segment):
-        return np.mean([found[f"{tap}_{segment}_{read}"]
-                        for read in range(post.READS - SETTLED_READS + 1, post.READS + 1)])
+    def reads(mode, tap, rails):
+        return [found[f"{mode}_{tap}_{int(round(rail * 100))}"] for rail in rails]
 
-    sense = [(top, segment) for segment, (label, top) in post.SEGMENTS.items() if label.startswith("cal_down")]
-    cal = [(top, segment) for segment, (label, top) in post.SEGMENTS.items() if label.startswith("cal_up")]
-    references = {top for top, _ in cal}
-    if len(sense) < 2 or not cal or len(references) != 1:
-        raise ValueError("the divider step bench needs two sense rails and one reference")
-    sense.sort()
     return model.Divider(
-        sense_rails=[top for top, _ in sense],
-        sense_vns=[settled("vns", segment) for _, segment in sense],
-        sense_vps=[settled("vps", segment) for _, segment in sense],
-        cal_reference=references.pop(),
-        cal_vns=np.mean([settled("vns", segment) for _, segment in cal]),
-        cal_vps=np.mean([settled("vps", segment) for _, segment in cal]))
+        sense_rails=list(SENSE_RAILS),
+        sense_vns=reads("sense", "vns", SENSE_RAILS),
+        sense_vps=reads("sense", "vps", SENSE_RAILS),
+        cal_reference=CAL_REFERENCE,
+        cal_vns=reads("cal", "vns", [CAL_REFERENCE])[0],
+        cal_vps=reads("cal", "vps", [CAL_REFERENCE])[0])
 
 
-def edges(text, word):
-    """VTC edges of the vtc bench at every rail point it runs."""
-    post = post_script("vtc")
-    rails = list(post.RAIL) + [1.50, 2.00]
-    points = range(1, post.HIGH_POINT + 1)
-    if post.LOW_POINT != post.POINTS + 1 or post.HIGH_POINT != post.POINTS + 2:
-        raise ValueError("the vtc bench's point order is not the one read here")
-    found = measure.read_figures(text, post.names() + [f"v2d{k}" for k in points])
+def edge_points(deck_text):
+    """(conversion, rail) of each measured conversion, from the deck's own labels."""
+    points = [(int(k), float(rail)) for k, rail in EDGE_LABEL.findall(deck_text)]
+    if len(points) < 2:
+        raise ValueError(f"the vtc edges deck labels {len(points)} rail points, at least two are needed")
+    return points
+
+
+def edges(text, deck_text):
+    """VTC edges of the vtc edges bench at every rail point it runs."""
+    points = edge_points(deck_text)
+    found = measure.read_figures(text, [f"{event}{k}" for k, _ in points for event in EDGE_EVENTS])
 
     table = []
-    for k, rail in zip(points, rails):
+    for k, rail in points:
         start = found[f"ckv{k}"]
+        window = found[f"ckvf{k}"] - start
         fall, rise = found[f"v1f{k}"] - start, found[f"v2r{k}"] - start
-        # A point without a clean first pulse at PWM (V2 first, or a pulse too
-        # narrow for the XNOR) gives no V1-to-PWM lag; its PWM measure then
-        # holds another edge.
-        try:
-            pulse = post.conversion(found, k, rail)
-            lag = pulse["start"] - pulse["tf"]
-        except ValueError:
-            lag = None
-        table.append((rail, fall, rise, found[f"v2d{k}"] - start - rise, lag))
+        if not 0 < window < 10e-9:
+            raise ValueError(f"CKV window of {window:.3e} s at {rail:.3f} V")
+        if not (0 < fall < window and 0 < rise < window):
+            raise ValueError(f"V1 or V2 does not switch inside the CKV window at {rail:.3f} V")
+        sample_lag = found[f"v2d{k}"] - start - rise
+        if not 0 < sample_lag < window - rise:
+            raise ValueError(f"V2D does not follow V2 inside the CKV window at {rail:.3f} V")
+
+        # A point where V2 rises first, or whose pulse is too narrow for the
+        # XNOR, gives no V1-to-PWM lag; its PWM measures then hold another edge.
+        pulse_start, pulse_end = found[f"pwr{k}"] - start, found[f"pwf{k}"] - start
+        launched = fall < rise and fall < pulse_start < pulse_end <= window
+        table.append((rail, fall, rise, sample_lag, pulse_start - fall if launched else None))
+
     table.sort()
     launched = [(rail, lag) for rail, _, _, _, lag in table if lag is not None]
     if not launched:
-        raise ValueError("no rail point of the vtc bench has V1 falling first")
+        raise ValueError("no rail point of the vtc edges bench has V1 falling first")
     return model.Edges(rails=[row[0] for row in table], fall=[row[1] for row in table],
                        rise=[row[2] for row in table], sample_lag=[row[3] for row in table],
                        launch_rails=[rail for rail, _ in launched],
-                       launch_lag=[lag for _, lag in launched], word=word)
+                       launch_lag=[lag for _, lag in launched], word=deck_word(deck_text))
 
 
 def trim(text, vdd):
@@ -226,13 +223,38 @@ def unsampled_stages(netlist_text):
     return count
 
 
+def first_rise(path, threshold):
+    """Time of the first rising crossing in a wrdata table of one vector, or inf."""
+    table = measure.read_table(str(path), ["sample"], single_scale=True)
+    above = table["sample"] >= threshold
+    rises = np.flatnonzero(~above[:-1] & above[1:])
+    if rises.size == 0:
+        return np.inf
+    k = rises[0]
+    times, values = table["time"][k:k + 2], table["sample"][k:k + 2]
+    return float(times[0] + (threshold - values[0]) * (times[1] - times[0]) / (values[1] - values[0]))
+
+
 def tdc(folder, netlist_text):
-    """Flop thresholds of the tdc bench, after the bench's own conversion checks."""
-    post = post_script("tdc")
-    post.figures(str(folder))
-    text = run_log(folder)
-    log = tdc_codes.read_series(text, ["data", "clock_mid"], ["pwm_rise", "launched_v2d"])
-    levels = tdc_codes.thresholds(log["data"], log["pwm_rise"], log["clock_mid"], log["launched_v2d"])
+    """Flop thresholds of the tdc thresholds bench, after its own checks."""
+    folder = pathlib.Path(folder)
+    log = tdc_codes.read_series(run_log(folder), ["data", "clock"],
+                                ["vhalf", "launch_pwm", "sample_v2d", "sample_launch"])
+    threshold = log["vhalf"]
+
+    # Each flop must see its data before any sample in the launch run, and
+    # the sample run must sample once with nothing launched.
+    sampled = first_rise(folder / "sample_launch.txt", threshold)
+    late = np.flatnonzero(log["data"] >= sampled)
+    if late.size:
+        raise ValueError(f"the launch run sampled before flop {late[0] + 1} saw its data")
+    edges = tdc_codes.sample_edges(str(folder / "sample_sample.txt"), threshold)
+    if edges != 1:
+        raise ValueError(f"the sample clock rose {edges} times in the sample run")
+    if log["sample_launch"] > threshold:
+        raise ValueError("the launch latch set in the sample run, with PWM low")
+
+    levels = tdc_codes.thresholds(log["data"], log["launch_pwm"], log["clock"], log["sample_v2d"])
     return model.Tdc(thresholds=levels, unsampled=unsampled_stages(netlist_text))
 
 
@@ -241,16 +263,16 @@ def converter_model(folder, inputs, vdd):
     folder = pathlib.Path(folder)
     netlist = pathlib.Path(inputs["SIGNOFF_NETLIST"]).read_text()
     return model.Converter(
-        divider=divider(run_log(folder / "divider_step")),
-        edges=edges(run_log(folder / "vtc"), deck_word((BENCHES / "vtc.sp").read_text())),
+        divider=divider(run_log(folder / "divider_taps")),
+        edges=edges(run_log(folder / "vtc_edges"), (BENCHES / "vtc_edges.sp").read_text()),
         trim=trim(run_log(folder / "trim_step"), vdd),
-        tdc=tdc(folder / "tdc", netlist))
+        tdc=tdc(folder / "tdc_thresholds", netlist))
 
 
 # ---- noise --------------------------------------------------------------------
 
 def noise_names():
-    names = ["vhalf"]
+    names = ["vhalf", "line_first", "line_last"]
     for letter in STAGES:
         names += [f"start_{letter}", f"cross_{letter}", f"slope_{letter}",
                   f"raised_start_{letter}", f"raised_cross_{letter}", f"held_{letter}"]
@@ -265,9 +287,18 @@ def spectrum(folder, name):
     return table["frequency"], table["onoise_spectrum"]
 
 
-def noise_stages(folder, vdd):
-    """model.Stage of each starved stage of the noise bench."""
+def noise(folder, vdd):
+    """model.Stage of each starved stage of the noise bench, and its code width (s)."""
     found = measure.read_figures(run_log(folder), noise_names())
+
+    # The string's thermal noise is tens of nV/sqrt(Hz) at every tap. A poly
+    # resistor that ngspice left silent would give quiet taps and a low jitter.
+    for tap in ("vns", "vps", "vnb", "vpb"):
+        frequencies, density = spectrum(folder, tap)
+        if density[0] < TAP_FLOOR:
+            raise ValueError(f"{tap.upper()} carries {density[0] * 1e9:.2f} nV/sqrt(Hz) at {frequencies[0]:g} Hz, "
+                             "so the divider's resistors make no noise")
+
     stages = {}
     for letter, (name, tap) in STAGES.items():
         if abs(found[f"held_{letter}"] - found["vhalf"]) > HELD_TOLERANCE * vdd:
@@ -284,4 +315,9 @@ def noise_stages(folder, vdd):
             slope=found[f"slope_{letter}"],
             tap_volts=model.band_noise(*spectrum(folder, tap), model.TAP_NOISE_FLOOR, edge),
             sensitivity=(raised - delay) / shift)
-    return stages
+
+    # a stage_n and a stage_p in the middle of the short line
+    width = (found["line_last"] - found["line_first"]) / 2
+    if width <= 0:
+        raise ValueError(f"a stage of the short line takes {width * 1e12:.1f} ps")
+    return stages, width

@@ -287,14 +287,15 @@ def transfer_figures(converter, reset_word):
         if bound:
             notes.append(f"the 15-to-16 transition {label} trim lies outside {rails[0]:g} to "
                          f"{rails[-1]:g} V, so the offset is at least {abs(value):.3g} LSB")
-    notes.append(f"signed offsets: {before:+.3f} LSB at word {reset_word}, {after:+.3f} LSB at word {searched}")
 
     values = {
-        "searched_word":     searched,
-        "offset_before_lsb": abs(before),
-        "offset_after_lsb":  abs(after),
-        "trim_step_lsb":     converter.trim.step / converter.tdc.lsb,
-        "lsb_ps":            converter.tdc.lsb * 1e12,
+        "searched_word":            searched,
+        "offset_before_lsb":        abs(before),
+        "offset_after_lsb":         abs(after),
+        "offset_before_signed_lsb": before,
+        "offset_after_signed_lsb":  after,
+        "trim_step_lsb":            converter.trim.step / converter.tdc.lsb,
+        "lsb_ps":                   converter.tdc.lsb * 1e12,
     }
     if np.isfinite(levels).all():
         values["gain"] = gain(levels)
@@ -374,12 +375,19 @@ def jitter(fall, rise, delta, stage_n, stage_p, stages):
     return total, parts
 
 
-def jitter_figures(stages, tdc):
-    """Jitter in LSB of the top code, whose edge crosses the most stages, and its parts."""
+def jitter_figures(stages, width, unsampled):
+    """Jitter of the top code, whose edge crosses the most stages, and its parts.
+
+    width is the code width that the figures are given in (s), and unsampled
+    the count of line stages ahead of tap 1.
+    """
+    width = _number(width, "code width")
+    if width <= 0:
+        raise ValueError(f"code width {width:g} s is not positive")
     total, parts = jitter(stages["fall"], stages["rise"], stages["delta"], stages["stage_n"],
-                          stages["stage_p"], tdc.unsampled + measure.CODE_MAX)
-    values = {"jitter_lsb": total / tdc.lsb}
-    values.update({f"jitter_{name}_lsb": value / tdc.lsb for name, value in parts.items()})
+                          stages["stage_p"], int(unsampled) + measure.CODE_MAX)
+    values = {"jitter_lsb": total / width, "jitter_ps": total * 1e12, "jitter_width_ps": width * 1e12}
+    values.update({f"jitter_{name}_lsb": value / width for name, value in parts.items()})
     return values
 
 

@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from bucvtc import blocks, converter, measure, spicerun
+from bucvtc import blocks, converter, measure, model, spicerun
 
 START, STOP  = 1.50, 2.00
 STEP         = measure.LSB / 2          # V a conversion, the coarsest that still shows a missing code
@@ -179,24 +179,37 @@ def main():
 
 
 def model_figures(folder, inputs, vdd, rails, word, levels, problems):
-    """Model INL on the ramp's own rails at the transistors' searched word, and its agreement."""
-    print("note: model_ figures come from the Python model on the block decks of this corner, "
-          "with the word that the transistors searched applied to the model", flush=True)
+    """The model's transfer figures at this corner, and its INL against the transistors' at their word."""
+    print("note: model_ figures come from the Python model on the vtc edges, tdc thresholds, divider "
+          "taps and trim step decks of this corner, run beside the trim search", flush=True)
     figures = {}
     try:
         built = blocks.converter_model(folder, inputs, vdd)
-        figures["model_trim_word"] = built.search()
-        model_inl = measure.inl_profile(measure.transition_levels(rails, built.codes(rails, word)[0]))
-        figures["model_inl_lsb"] = float(np.max(np.abs(model_inl)))
-        print("note: model INL, T1 to T31: " + " ".join(f"{value:+.2f}" for value in model_inl), flush=True)
+        values, notes = model.transfer_figures(built, converter.trim_reset())
+        for note in notes:
+            print(f"note: model: {note}", flush=True)
+        figures.update({f"model_{name}": value for name, value in values.items()})
+
+        # Both INL profiles come from the ramp's own rails at the word that the
+        # transistors searched, so both carry the same rounding to the ramp
+        # step. A profile from the model's 0.1 mV sweep is printed beside it.
+        stepped = measure.inl_profile(measure.transition_levels(rails, built.codes(rails, word)[0]))
+        fine = measure.inl_profile(measure.transition_levels(*built.sweep(word)))
+        figures["model_inl_ramp_lsb"] = float(np.max(np.abs(stepped)))
+        print(f"note: model INL on the ramp at word {word}, T1 to T31: " + profile(stepped), flush=True)
+        print(f"note: model INL of its 0.1 mV sweep at word {word}, T1 to T31: " + profile(fine), flush=True)
         if np.isfinite(levels).all():
-            transistor_inl = measure.inl_profile(levels)
-            print("note: transistor INL, T1 to T31: " + " ".join(f"{value:+.2f}" for value in transistor_inl),
-                  flush=True)
-            figures["model_inl_agreement_lsb"] = measure.model_inl_agreement_lsb(model_inl, transistor_inl)
+            transistor = measure.inl_profile(levels)
+            print("note: transistor INL on the ramp, T1 to T31: " + profile(transistor), flush=True)
+            figures["model_inl_agreement_lsb"] = measure.model_inl_agreement_lsb(stepped, transistor)
+            figures["model_inl_fine_agreement_lsb"] = measure.model_inl_agreement_lsb(fine, transistor)
     except (ValueError, spicerun.SimulationError) as error:
         problems.append(f"model: {error}")
     return figures
+
+
+def profile(values):
+    return " ".join(f"{value:+.2f}" for value in values)
 
 
 def checked(run, log, count, vdd, problems, sampled=None, names=()):

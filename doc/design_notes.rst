@@ -829,3 +829,60 @@ The fall-side clock of note 45 delays the fall of V1 by 1.68 ns at
 ss_cold, which would put the aperture past the window. That fits the
 step codes of note 52, which were still falling at the last phase. This is read from those figures; the merged core was not
 run again.
+
+80. The model's decks in the ramp repeated the vtc bench
+========================================================
+
+The first build of the model ran the whole vtc bench deck (19 rail points,
+the eight-stage replica line, the single inverter and the bypass replicas)
+beside the ramp's trim search, which repeats a bench that the sign-off runs
+anyway and cost 70 s of processor time at tt. The model needs only the
+edges of V1, V2, PWM and V2D, so it now runs a vtc edges deck: 11 rail
+points from 1.50 to 2.00 V on the front end of the trim step deck, with
+the line resets on CKV and CKVB as lumped capacitors. It takes 20 to 28 s
+at tt. At tt the pulse at the TDC inputs from the two decks differs by
+-11 ps at 1.50 V, +8 ps at 1.75 V and +11 ps at 2.00 V (0.25 LSB at most),
+from their different loads on CKV. The divider taps now come from three
+operating points and the TDC thresholds from a launch run and a sample run
+of the tdc bench's circuit, so neither the divider step bench nor the tdc
+bench is repeated, and the vtc and tdc decks are as they were before the
+model. The four transfer decks took 85, 74 and 76 s at tt, ss_cold and
+ff_hot (make model-corners), 235 s over the three corners.
+
+81. The last rail point of the vtc edges deck lost its CKV fall
+===============================================================
+
+At ss_cold the model bench stopped with the measure ckvf11 missing: CKV
+fell 8.56 ns after its last rising edge, and the transient ended at 8.5 ns.
+The transient now ends 9.5 ns after that edge, still ahead of the next
+clock edge. The ramp run of note 82 was made before this change, and the
+model's figures at tt were the same after it.
+
+82. The ramp step rounds the INL comparison
+===========================================
+
+The rail ramp steps by half an LSB, so each transition level that it finds
+is rounded to a step, by up to a quarter LSB. The model is run over the
+ramp's own rails at the word that the transistors searched, so both
+profiles share that rounding, and a level of the model that falls on the
+other side of a ramp point differs by half an LSB. In one run of the ramp
+bench at tt (signoff sim, drawn core extracted, word 40) the model's levels lie one step from the
+transistors' at T4, T14, T18 and T25, and model_inl_agreement_lsb
+reads 0.486 LSB against the limit of 0.5. The INL of the model's own
+0.1 mV sweep agrees with the transistors' to 0.278 LSB
+(model_inl_fine_agreement_lsb), most of it the transistors' own rounding.
+The model's INL at its own searched word is 1.08 LSB and the transistors'
+1.20 LSB. The model searched word 37 where the transistors searched 40
+(both searches), and words 6 and 49 at ss_cold and ff_hot, where the rail
+ramp of the CI run of commit 76c5479 searched 7 and 50.
+
+83. A second circuit fault for the model
+========================================
+
+The planted fault for the model's rows leaves the tRISE inverter with one
+of its two starving PMOS fingers. The model_noise bench at tt then reads a
+jitter of 0.143 LSB rms, 0.140 LSB of it from tr, against 0.059 LSB
+(0.053 LSB from tr) on the committed circuit, so model_jitter fails. The
+noise deck cuts the tRISE inverter from the rise_path netlist at run time,
+so the fault needs no redraw of the core, and it costs one run of about
+70 s at tt.

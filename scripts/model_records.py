@@ -8,94 +8,188 @@ import pathlib
 import re
 import subprocess
 import sys
+import textwrap
 
 import numpy as np
 
 CONFIG  = "signoff/bucvtc.toml"
 CORNERS = ("tt", "ss_cold", "ff_hot")
-LINE    = re.compile(r"^model (\S+): (.+)$")
-SPREAD  = ("gain", "offset_before_lsb", "offset_after_lsb", "inl_lsb", "dnl_lsb", "jitter_lsb",
-           "searched_word", "trim_step_lsb")
+FIGURE  = re.compile(r"^([A-Za-z_]\w*) = (\S+)$")
+CPU     = re.compile(r"^note: processor time of the block decks: (.+)$")
+
+CORNER_FIGURES = ("offset_before_signed_lsb", "searched_word", "offset_after_signed_lsb", "gain",
+                  "inl_lsb", "jitter_lsb")
+SPREAD         = ("gain", "offset_before_signed_lsb", "offset_after_signed_lsb", "inl_lsb", "dnl_lsb",
+                  "searched_word", "trim_step_lsb", "lsb_ps")
+REQUIRED       = ("searched_word", "offset_before_signed_lsb", "offset_after_signed_lsb")
+IDEAL          = {"gain": 1.0, "offset_before_signed_lsb": 0.0, "offset_after_signed_lsb": 0.0,
+                  "inl_lsb": 0.0, "dnl_lsb": 0.0}     # others: the sample farthest from the mean is worst
+DOC            = pathlib.Path("doc")
 
 
-def parse(text):
-    """Figures of each run that signoff sim printed, by run name (corner or sample)."""
-    runs = {}
+# ============================================================================
+# Reading the runs
+# ============================================================================
+
+def read_run(text):
+    """Figures and processor seconds of one model bench log."""
+    figures, seconds = {}, 0.0
     for line in text.splitlines():
-        match = LINE.match(line.strip())
+        line = line.strip()
+        if match := CPU.match(line):
+            seconds += sum(float(part.split()[-2]) for part in match.group(1).split(","))
+        match = FIGURE.match(line)
         if not match:
             continue
-        figures = {}
-        for part in match.group(2).split(","):
-            name, _, value = part.strip().partition("=")
-            try:
-                figures[name.strip()] = float(value)
-            except ValueError:
-                raise ValueError(f"unreadable figure {part.strip()!r} in: {line.strip()}") from None
-        runs[match.group(1)] = figures
-    if not runs:
-        raise ValueError("signoff sim printed no model figures")
+        try:
+            figures[match.group(1)] = float(match.group(2))
+        except ValueError:
+            raise ValueError(f"unreadable figure in: {line}") from None
+    missing = [name for name in REQUIRED if name not in figures]
+    if missing:
+        raise ValueError("the model bench printed no " + ", ".join(missing))
+    return figures, seconds
+
+
+def read_runs(out, bench):
+    """Figures of every run of a bench under a signoff sim folder, by run folder name."""
+    logs = sorted((pathlib.Path(out) / "spec" / bench).rglob("command.log"))
+    if not logs:
+        raise ValueError(f"no run of bench {bench} under {out}")
+    runs = {}
+    for log in logs:
+        try:
+            runs[log.parent.name] = read_run(log.read_text(errors="replace"))
+        except ValueError as error:
+            raise ValueError(f"{log}: {error}") from None
     return runs
 
 
-def simulate(corner, samples, out):
-    command = ["signoff", "sim", CONFIG, "model", "--corner", corner, "--samples", str(samples),
-               "--out", str(out)]
+def simulate(bench, corner, samples, out, cores=None, again=True):
+    """Runs of a bench; with again False, the runs already in out are read instead."""
+    if not again:
+        return read_runs(out, bench)
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", str(samples),
+               "--out", str(out)] + (["-j", str(cores)] if cores else [])
     print("$ " + " ".join(command), flush=True)
     done = subprocess.run(command, capture_output=True, text=True)
-    log = pathlib.Path(out).with_suffix(".log")
-    log.parent.mkdir(parents=True, exist_ok=True)
-    log.write_text(done.stdout + done.stderr)
-    print(done.stdout, end="", flush=True)
+    print(done.stdout + done.stderr, end="", flush=True)
     # A missed row makes signoff sim exit non-zero, which is a record, not a
-    # failure of the run; a run without figures fails in parse().
-    return parse(done.stdout)
+    # failure of the run; a run without figures fails in read_runs().
+    return read_runs(out, bench)
 
 
-def write(path, rows, columns):
+# ============================================================================
+# Tables
+# ============================================================================
+
+def number(value):
+    if isinstance(value, str):
+        return value
+    if isinstance(value, int):
+        return str(value)
+    if np.isnan(value):
+        return "none"
+    return f"{value:.0f}" if float(value).is_integer() and abs(value) >= 1 else f"{value:.3f}"
+
+
+def rst_table(header, rows):
+    """A simple reStructuredText table."""
+    cells = [list(header)] + [[number(value) for value in row] for row in rows]
+    widths = [max(len(row[column]) for row in cells) for column in range(len(header))]
+    rule = "  ".join("=" * width for width in widths)
+    lines = ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in cells]
+    return "\n".join([rule, lines[0], rule] + lines[1:] + [rule])
+
+
+def write_csv(path, header, rows):
     path.parent.mkdir(parents=True, exist_ok=True)
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(columns)
+        writer.writerow(header)
         writer.writerows(rows)
     print(f"written {path}")
 
 
-def corners(build):
-    rows = []
-    for corner in CORNERS:
-        runs = simulate(corner, 0, build / f"model_corners_{corner}")
-        figures = runs.get(corner) or next(iter(runs.values()))
-        rows.append([corner] + [figures.get(name, float("nan")) for name in
-                                ("offset_before_lsb", "searched_word", "offset_after_lsb", "jitter_lsb")])
-    columns = ["corner", "offset_before_lsb", "searched_word", "offset_after_lsb", "jitter_lsb"]
-    print("\nModel offsets before trim (logic's reset word) and after (model's searched word):")
-    print("  ".join(f"{name:>18}" for name in columns))
-    for row in rows:
-        print("  ".join(f"{value:>18}" if isinstance(value, str) else f"{value:18.3f}" for value in row))
-    write(build / "model_corners.csv", rows, columns)
+def write_doc(path, title, command, paragraphs):
+    """An rst file of paragraphs (wrapped) and tables (kept as they are)."""
+    banner = "=" * 76
+    lines = [f".. {banner}", f".. {path.name}    {title}", f".. {banner}",
+             f".. Generated by scripts/model_records.py ({command}); not edited by hand."]
+    for paragraph in paragraphs:
+        # A number keeps its unit on its line.
+        if not paragraph.startswith("="):
+            paragraph = textwrap.fill(re.sub(r"(\d) (V|s|LSB)\b", "\\1\u00a0\\2", paragraph), 76)
+            paragraph = paragraph.replace("\u00a0", " ")
+        lines += ["", paragraph]
+    text = "\n".join(lines + [""])
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    print(f"written {path}")
 
 
-def mismatch(build, samples):
-    runs = simulate("tt", samples, build / "model_mismatch")
-    runs = {name: figures for name, figures in runs.items() if "sample" in name} or runs
-    if len(runs) != samples:
-        raise ValueError(f"{len(runs)} of {samples} mismatch samples printed model figures")
-    names = sorted(runs, key=lambda name: int(re.sub(r"\D", "", name) or 0))
-    rows = [[name] + [runs[name].get(figure, float("nan")) for figure in SPREAD] for name in names]
-    write(build / "model_mismatch.csv", rows, ["sample"] + list(SPREAD))
-
-    print(f"\nModel figures over {samples} mismatch samples at tt:")
-    print(f"{'figure':>18}  {'mean':>9}  {'sigma':>9}  {'min':>9}  {'max':>9}  worst sample")
+def spread(names, rows):
+    """mean, sigma, min, max and the worst sample of each figure."""
+    table = []
     for index, figure in enumerate(SPREAD, start=1):
         values = np.array([row[index] for row in rows], dtype=float)
-        if np.isnan(values).all():
-            print(f"{figure:>18}  no figure in any sample")
+        given = values[~np.isnan(values)]
+        if given.size == 0:
+            table.append([figure, np.nan, np.nan, np.nan, np.nan, "none", len(rows)])
             continue
-        worst = names[int(np.nanargmax(np.abs(values - (1.0 if figure == "gain" else 0.0))))]
-        print(f"{figure:>18}  {np.nanmean(values):9.3f}  {np.nanstd(values):9.3f}  {np.nanmin(values):9.3f}  "
-              f"{np.nanmax(values):9.3f}  {worst}"
-              + (f"  ({int(np.isnan(values).sum())} samples without it)" if np.isnan(values).any() else ""))
+        ideal = IDEAL.get(figure, given.mean())
+        worst = names[int(np.nanargmax(np.abs(values - ideal)))]
+        table.append([figure, given.mean(), given.std(), given.min(), given.max(), worst,
+                      int(np.isnan(values).sum())])
+    return table
+
+
+# ============================================================================
+# Records
+# ============================================================================
+
+def corners(build, cores=None, again=True):
+    rows, seconds = [], 0.0
+    for corner in CORNERS:
+        runs = simulate("model", corner, 0, build / f"model_corners_{corner}", cores, again)
+        if len(runs) != 1:
+            raise ValueError(f"{len(runs)} runs of the model bench at {corner}, expected one")
+        figures, cost = next(iter(runs.values()))
+        seconds += cost
+        rows.append([corner] + [figures.get(name, np.nan) for name in CORNER_FIGURES])
+    header = ["corner"] + list(CORNER_FIGURES)
+    write_csv(build / "model_corners.csv", header, rows)
+    body = ["The following table gives the Python model's figures at each sign-off corner, on its "
+            "block decks with the drawn core extracted and the other blocks as schematics. Offsets are "
+            "the signed distance of the 15-to-16 transition from 1.75 V, before trim at the logic's reset "
+            "word and after trim at the model's own searched word. Jitter is an estimate from .noise. The "
+            f"block decks took {seconds:.0f} s of processor time in all.",
+            rst_table(["Corner", "Offset before (LSB)", "Searched word", "Offset after (LSB)", "Gain",
+                       "INL (LSB)", "Jitter (LSB rms)"], rows)]
+    write_doc(DOC / "model_corners.rst", "model figures at every corner", "make model-corners", body)
+    print(rst_table(header, rows))
+
+
+def mismatch(build, samples, cores=None, again=True):
+    runs = simulate("model_transfer", "tt", samples, build / "model_mismatch", cores, again)
+    if len(runs) != samples:
+        raise ValueError(f"{len(runs)} of {samples} mismatch samples printed model figures")
+    names = sorted(runs, key=lambda name: [int(part) for part in re.findall(r"\d+", name)] or [0])
+    rows = [[name] + [runs[name][0].get(figure, np.nan) for figure in SPREAD] for name in names]
+    seconds = sum(cost for _, cost in runs.values())
+    write_csv(build / "model_mismatch.csv", ["sample"] + list(SPREAD), rows)
+    summary = spread(names, rows)
+    body = [f"The following table sums up the Python model's transfer over {samples} mismatch samples "
+            "of its block decks at tt, with the drawn core extracted and the other blocks as schematics. "
+            "Offsets are signed, before trim at the logic's reset word and after trim at "
+            "the model's own searched word. The block decks took "
+            f"{seconds:.0f} s of processor time in all.",
+            rst_table(["Figure", "Mean", "Sigma", "Least", "Largest", "Worst sample", "Samples without it"],
+                      summary),
+            "The figures of each sample are listed in the following table.",
+            rst_table(["Sample"] + list(SPREAD), rows)]
+    write_doc(DOC / "model_mismatch.rst", "model transfer over mismatch samples", "make model-mismatch", body)
+    print(rst_table(["figure", "mean", "sigma", "least", "largest", "worst", "without"], summary))
 
 
 def main():
@@ -103,13 +197,15 @@ def main():
     parser.add_argument("record", choices=["corners", "mismatch"])
     parser.add_argument("--samples", type=int, default=30)
     parser.add_argument("--build", default="build")
+    parser.add_argument("--cores", type=int, help="cores for signoff sim, all of them if not given")
+    parser.add_argument("--tables", action="store_true", help="rewrite the tables from the runs in --build")
     arguments = parser.parse_args()
     build = pathlib.Path(arguments.build)
     try:
         if arguments.record == "corners":
-            corners(build)
+            corners(build, arguments.cores, not arguments.tables)
         else:
-            mismatch(build, arguments.samples)
+            mismatch(build, arguments.samples, arguments.cores, not arguments.tables)
     except ValueError as error:
         sys.exit(f"model_records: {error}")
 

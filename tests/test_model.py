@@ -73,6 +73,7 @@ def test_offset_before_trim_keeps_its_size_and_sign(shift):
     built = converter(shift_lsb=shift)
     values, _ = model.transfer_figures(built, WORD)
     assert values["offset_before_lsb"] == pytest.approx(abs(shift), abs=0.01)
+    assert values["offset_before_signed_lsb"] == pytest.approx(shift, abs=0.01)
     signed, bound = model.offset_lsb(*built.sweep(WORD))
     assert signed == pytest.approx(shift, abs=0.01)
     assert not bound
@@ -229,8 +230,23 @@ def test_common_bias_noise_of_delta_and_line_subtracts():
 
 def test_jitter_figures_are_in_code_widths_of_the_top_code():
     stages = {"fall": stage(5.6), "rise": stage(), "delta": stage(), "stage_n": stage(), "stage_p": stage()}
-    values = model.jitter_figures(stages, tdc())
+    values = model.jitter_figures(stages, LSB_TIME, 16)
     assert values["jitter_lsb"] == pytest.approx(0.1)
     assert values["jitter_tf_lsb"] == pytest.approx(0.1)
-    values = model.jitter_figures(stages, tdc(width=2 * LSB_TIME))
-    assert values["jitter_lsb"] == pytest.approx(0.05)
+    assert values["jitter_ps"] == pytest.approx(5.6)
+    assert values["jitter_width_ps"] == pytest.approx(56)
+    assert model.jitter_figures(stages, 2 * LSB_TIME, 16)["jitter_lsb"] == pytest.approx(0.05)
+
+
+def test_the_top_code_crosses_the_unsampled_stages_too():
+    stages = {"fall": stage(), "rise": stage(), "delta": stage(), "stage_n": stage(1), "stage_p": stage(1)}
+    # 16 + 31 stages of 1 ps each
+    assert model.jitter_figures(stages, 1e-12, 16)["jitter_line_lsb"] == pytest.approx(math.sqrt(47))
+    assert model.jitter_figures(stages, 1e-12, 0)["jitter_line_lsb"] == pytest.approx(math.sqrt(31))
+
+
+@pytest.mark.parametrize("width", [0.0, -56e-12, float("nan"), None])
+def test_a_code_width_that_is_not_positive_fails(width):
+    stages = {"fall": stage(), "rise": stage(), "delta": stage(), "stage_n": stage(), "stage_p": stage()}
+    with pytest.raises(ValueError, match="code width"):
+        model.jitter_figures(stages, width, 16)

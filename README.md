@@ -63,7 +63,7 @@ ff_hot); the vtc, droop and vtc_core benches at the logic's reset word, 48.
 | trim_inside (own row) | 0 words at 0 or 63 | 0 | 0 | 0 | met |
 | over_range_low (own row, code at 1.40 V) | 0 | 0 | 0 | 0 | met |
 | over_range_high (own row, OVER at 2.30 V) | 1 | 1 | 1 | 1 | met |
-| model_inl | at most 0.5 LSB | not built | | | open |
+| model_inl | at most 0.5 LSB | not in that run (see below) | | | |
 | logic bench, reset test, flow rows | | not built | | | open |
 | vtc_core: vtc_linearity_core | at most 2 % of span | 3.06 | 1.38 | 5.70 | open |
 | vtc_core: DRC, LVS, planted layout fault | zero errors, match, caught | pass | | | met |
@@ -75,6 +75,16 @@ at 2.00 V to the fall of CKV 1.89 ns at ss_cold; drawn core 6628 um2 with
 518 fF of extracted wiring. The rail ramp at tt is plotted in
 `doc/ramp_tt.png` (made from that run's codes by `scripts/plot_ramp.py`), and
 the layout in `doc/vtc_core_layout.png`.
+
+The Python model of the converter (`bucvtc/model.py`) was run after that
+CI run, on its own block decks with the drawn core extracted.
+One run of the ramp bench at tt (`signoff sim`) read a model INL agreement
+of 0.486 LSB (row model_inl, at most 0.5), the transistors' INL 1.20 LSB
+and the model's 1.08 LSB, with searched words 40 (transistors) and 37
+(model). `make model-corners` gave a model offset after trim of 0.06,
+0.12 and 0.12 LSB at tt, ss_cold and ff_hot (1.92, 4.56 and 0.17 LSB at
+the reset word) and a jitter estimate from .noise of 0.059 LSB rms at tt.
+Its tables and those of `make model-mismatch` are in `doc/`.
 
 ## Quick start
 
@@ -112,8 +122,8 @@ which CI prints.
 |---|---|
 | `cells/` | one SPICE subcircuit a block: divider, starved_fall, rise_path, pulse_former, vtc_core, the TDC stages, tap inverter, line and TDC, and the top bucvtc |
 | `rtl/` | bucvtc_control in SystemVerilog: code register, ones count, trim search |
-| `benches/` | ngspice decks (vtc, tdc, divider step, kit devices, power, drawn core), their post scripts, the d_cosim wrapper of the logic, the logic's testbench, reference model and reset test, crossing corners |
-| `bucvtc/` | command benches (ramp, droop, logic), measurements, segment runner |
+| `benches/` | ngspice decks (vtc, tdc, divider step, kit devices, power, drawn core, and the model's vtc edges, divider taps, tdc thresholds, trim step and noise), their post scripts, the d_cosim wrapper of the logic, the logic's testbench, reference model and reset test, crossing corners |
+| `bucvtc/` | command benches (ramp, droop, logic, model), the Python model and its block decks, measurements, segment runner |
 | `scripts/` | layout of the VTC core, plots, logic netlist, set-up, crossing runs |
 | `signoff/` | configurations, locked limits, open items |
 | `tests/` | pytest tests, test cases and planted faults |
@@ -134,3 +144,6 @@ each corner. The run on a clean clone of commit 0f8dea0, with the same
 circuits, took 3027 s, over the 45 minutes: its power bench alone took
 2622 s against 1909 s before, and a ramp conversion 22.8 s of one thread.
 `make ramp` alone takes about 15 minutes on an idle machine.
+The Python model's four transfer decks, which the ramp runs beside its
+trim search, add 235 s of processor time over the three corners (make
+model-corners), and the model_noise bench about 70 s at tt.
