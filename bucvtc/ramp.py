@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from bucvtc import converter, measure, spicerun
+from bucvtc import blocks, converter, measure, model, spicerun
 
 START, STOP  = 1.50, 2.00
 STEP         = measure.LSB / 2          # V a conversion, the coarsest that still shows a missing code
@@ -77,12 +77,21 @@ def main():
         run = folder / f"search{int(round(rail * 100))}"
         measures = converter.word_measures(converter.edge(searched) + converter.READ)
         jobs.append((run, converter.deck(inputs, run, reset_image, [(0.0, rail)], searched, measures, start=START_AT)))
-    print(f"ramp: trim search at {SEARCH_RAILS[0]} and {SEARCH_RAILS[1]} V, {searched} conversions each", flush=True)
+    searches = len(jobs)
+
+    # The model's block decks share the search wave, whose two runs leave
+    # most of the machine's slots free.
+    try:
+        jobs += blocks.jobs(inputs, folder / "blocks", blocks.TRANSFER_DECKS)
+    except ValueError as error:
+        sys.exit(f"ramp: model decks: {error}")
+    print(f"ramp: trim search at {SEARCH_RAILS[0]} and {SEARCH_RAILS[1]} V, {searched} conversions each, "
+          f"beside the model's {len(blocks.TRANSFER_DECKS)} block decks", flush=True)
     logs = run_wave(jobs)
 
     words = []
     try:
-        for (run, _), log in zip(jobs, logs):
+        for (run, _), log in zip(jobs[:searches], logs[:searches]):
             conversions += converter.sample_check(run, searched, vdd)
             converter.codes(measure.read_figures(log, converter.code_names(searched)), searched, vdd)
             words.append(converter.search_result(measure.read_figures(log, converter.word_names()), vdd))
@@ -123,7 +132,8 @@ def main():
                 for (run, _), log, count in zip(jobs, logs, [count for _, count in plans] + [OVER_RUN] * len(OVER_RANGE))]
     margin_reading = checked(jobs[-1][0], logs[-1], 1, vdd, problems, sampled=2, names=MARGIN_NAMES)
     conversions += sum(count for _, count in plans) + OVER_RUN * len(OVER_RANGE) + 2
-    cpu = spicerun.child_cpu_seconds() - cpu_before
+    model_cpu = blocks.cpu_seconds(folder / "blocks", blocks.TRANSFER_DECKS)
+    cpu = spicerun.child_cpu_seconds() - cpu_before - model_cpu
 
     results["trim_word_155"] = words[0]
     results["trim_word_195"] = words[1]
@@ -145,6 +155,7 @@ def main():
             results["inl_lsb"] = measure.inl_lsb(levels)
         else:
             print("note: INL is not computed because a transition lies outside the ramp")
+        results.update(model_figures(folder / "blocks", inputs, vdd, rails, word, levels, problems))
 
     for rail, reading in zip(OVER_RANGE, readings[len(plans):]):
         if reading is not None:
@@ -160,10 +171,46 @@ def main():
 
     results["conversions"] = conversions
     results["cpu_s_per_conversion"] = cpu / conversions
+    print(f"note: {blocks.cpu_note(folder / 'blocks', blocks.TRANSFER_DECKS)}, "
+          f"left out of cpu_s_per_conversion")
     for name, value in results.items():
         print(f"{name} = {value:.6g}")
     if problems:
         sys.exit("ramp: " + "; ".join(problems))
+
+
+def model_figures(folder, inputs, vdd, rails, word, levels, problems):
+    """The model's transfer figures at this corner, and its INL against the transistors' at their word."""
+    print("note: model_ figures come from the Python model on the vtc edges, tdc thresholds, divider "
+          "taps and trim step decks of this corner, run beside the trim search", flush=True)
+    figures = {}
+    try:
+        built = blocks.converter_model(folder, inputs, vdd)
+        values, notes = model.transfer_figures(built, converter.trim_reset())
+        for note in notes:
+            print(f"note: model: {note}", flush=True)
+        figures.update({f"model_{name}": value for name, value in values.items()})
+
+        # Both INL profiles come from the ramp's own rails at the word that the
+        # transistors searched, so both carry the same rounding to the ramp
+        # step. A profile from the model's 0.1 mV sweep is printed beside it.
+        stepped = measure.inl_profile(measure.transition_levels(rails, built.codes(rails, word)[0]))
+        fine = measure.inl_profile(measure.transition_levels(*built.sweep(word)))
+        figures["model_inl_ramp_lsb"] = float(np.max(np.abs(stepped)))
+        print(f"note: model INL on the ramp at word {word}, T1 to T31: " + profile(stepped), flush=True)
+        print(f"note: model INL of its 0.1 mV sweep at word {word}, T1 to T31: " + profile(fine), flush=True)
+        if np.isfinite(levels).all():
+            transistor = measure.inl_profile(levels)
+            print("note: transistor INL on the ramp, T1 to T31: " + profile(transistor), flush=True)
+            figures["model_inl_agreement_lsb"] = measure.model_inl_agreement_lsb(stepped, transistor)
+            figures["model_inl_fine_agreement_lsb"] = measure.model_inl_agreement_lsb(fine, transistor)
+    except (ValueError, spicerun.SimulationError) as error:
+        problems.append(f"model: {error}")
+    return figures
+
+
+def profile(values):
+    return " ".join(f"{value:+.2f}" for value in values)
 
 
 def checked(run, log, count, vdd, problems, sampled=None, names=()):
