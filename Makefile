@@ -6,10 +6,9 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 RAMP    := build/signoff/bucvtc.sim.ramp/spec/ramp/tt
 
-.PHONY: setup rtl logic layout layout-plot test unit signoff ramp corners crossings clean
+.PHONY: setup rtl flow logic layout layout-plot test unit signoff ramp corners crossings clean
 
 setup:
 	bash scripts/setup.sh
@@ -20,18 +19,22 @@ build/rtl/bucvtc_control.vvp: rtl/bucvtc_control.sv
 
 rtl: build/rtl/bucvtc_control.vvp
 
-# ---- logic as kit cells, for the power bench -----------------------------------
-# ABC is kept off the lpflow isolation cells, which are no part of plain logic.
-build/logic/bucvtc_control.spice: rtl/bucvtc_control.sv scripts/logic_spice.py
+# ---- OpenROAD flow of the logic ---------------------------------------------------
+FLOW_RESULTS := build/flow/results/sky130hd/bucvtc_control/base
+FLOW_NETLIST := $(FLOW_RESULTS)/6_final_cells.v
+FLOW_INPUTS  := rtl/bucvtc_control.sv flow/config.mk flow/constraint.sdc flow/final_netlist.tcl scripts/flow.sh
+
+$(FLOW_NETLIST): $(FLOW_INPUTS)
+	bash scripts/flow.sh
+
+flow: $(FLOW_NETLIST)
+
+# ---- routed logic as kit cells, for the power bench ----------------------------------
+# Clock-tree, hold, port and decap cells stay in, since they draw power.
+# logic_spice.py drops the cells whose kit netlist holds no device (fill, tap).
+build/logic/bucvtc_control.spice: $(FLOW_NETLIST) scripts/logic_spice.py
 	mkdir -p build/logic
-	yosys -q -l build/logic/synth.log -p "read_verilog -sv $<; \
-	  synth -top bucvtc_control -flatten; \
-	  dfflibmap -liberty $(LIBERTY); \
-	  abc -liberty $(LIBERTY) -dont_use *lpflow*; \
-	  hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; \
-	  opt_clean -purge; \
-	  stat -liberty $(LIBERTY); \
-	  write_json build/logic/bucvtc_control.json"
+	yosys -q -l build/logic/read.log -p "read_verilog $<; write_json build/logic/bucvtc_control.json"
 	$(PYTHON) scripts/logic_spice.py build/logic/bucvtc_control.json $@
 
 logic: build/logic/bucvtc_control.spice

@@ -29,6 +29,16 @@ def kit_ports(text):
     return ports
 
 
+def empty_cells(text):
+    """Kit cells whose netlist holds no device, such as the fill and tap cells."""
+    empty = set()
+    for name, body in re.findall(r"(?msi)^\.subckt\s+(\S+)[^\n]*(?:\n\+[^\n]*)*\n(.*?)^\.ends", text):
+        lines = [line.strip() for line in body.split("\n")]
+        if not any(line and line[0] not in "*+." for line in lines):
+            empty.add(name)
+    return empty
+
+
 def bit_names(module):
     """SPICE net names of the module's port bits: T16, CODE4, CLK and so on."""
     names = {}
@@ -42,8 +52,11 @@ def bit_names(module):
     return names
 
 
-def netlist(design, top, cell_ports):
-    """SPICE text of the synthesized top module, each cell placed with the kit's port order."""
+def netlist(design, top, cell_ports, empty=frozenset()):
+    """SPICE text of the top module, each cell placed with the kit's port order.
+
+    Cells of the types in empty hold no device and are left out.
+    """
     try:
         module = design["modules"][top]
     except (KeyError, TypeError):
@@ -64,7 +77,8 @@ def netlist(design, top, cell_ports):
         return names.get(bit, f"n{bit}")
 
     lines = [f".subckt {top} " + " ".join(PORTS)]
-    for index, (name, cell) in enumerate(sorted(module["cells"].items())):
+    cells = [(name, cell) for name, cell in sorted(module["cells"].items()) if cell["type"] not in empty]
+    for index, (name, cell) in enumerate(cells):
         kind = cell["type"]
         if kind not in cell_ports:
             raise ValueError(f"cell {name} is a {kind}, which the kit's SPICE does not hold")
@@ -87,7 +101,8 @@ def netlist(design, top, cell_ports):
 def main(source, target):
     try:
         design = json.loads(pathlib.Path(source).read_text())
-        text = netlist(design, "bucvtc_control", kit_ports(KIT_CELLS.read_text()))
+        kit = KIT_CELLS.read_text()
+        text = netlist(design, "bucvtc_control", kit_ports(kit), empty_cells(kit))
     except (OSError, ValueError) as error:
         sys.exit(f"logic_spice: {error}")
     banner = ["* " + "=" * 76, f"* {pathlib.Path(target).name}    logic as kit cells, written from {pathlib.Path(source).name}",

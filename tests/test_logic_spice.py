@@ -15,9 +15,20 @@ SPEC.loader.exec_module(logic_spice)
 
 KIT = """
 .subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+.ends
+.subckt sky130_fd_sc_hd__fill_1 VGND VNB VPB VPWR
+.ends
+.subckt sky130_fd_sc_hd__tapvpwrvgnd_1 VGND VPWR
+* no device
+.ends
+.subckt sky130_fd_sc_hd__decap_3 VGND VNB VPB
++ VPWR
+X0 VPWR VGND VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=870000u l=590000u
 .ends
 .subckt sky130_fd_sc_hd__dfrtp_1 CLK D RESET_B VGND VNB VPB
 + VPWR Q
+X0 Q CLK VGND VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u
 .ends
 """
 
@@ -64,6 +75,30 @@ def test_constants_tie_to_the_rails():
     changed["modules"]["bucvtc_control"]["cells"]["inverter"]["connections"]["A"] = ["1"]
     text = logic_spice.netlist(changed, "bucvtc_control", logic_spice.kit_ports(KIT))
     assert "X1 VDD VSS VSS VDD VDD CODE0 sky130_fd_sc_hd__inv_1" in text
+
+
+def test_empty_cells_are_left_out():
+    changed = design()
+    cells = changed["modules"]["bucvtc_control"]["cells"]
+    cells["fill"] = {"type": "sky130_fd_sc_hd__fill_1", "connections": {}}
+    cells["tap"] = {"type": "sky130_fd_sc_hd__tapvpwrvgnd_1", "connections": {}}
+    cells["decap"] = {"type": "sky130_fd_sc_hd__decap_3", "connections": {}}
+    empty = logic_spice.empty_cells(KIT)
+    assert empty == {"sky130_fd_sc_hd__fill_1", "sky130_fd_sc_hd__tapvpwrvgnd_1"}
+    text = logic_spice.netlist(changed, "bucvtc_control", logic_spice.kit_ports(KIT), empty)
+    assert "X0 VSS VSS VDD VDD sky130_fd_sc_hd__decap_3" in text
+    assert "fill_1" not in text and "tapvpwrvgnd_1" not in text
+    assert len([line for line in text.split("\n") if line.startswith("X")]) == 3
+
+
+def test_empty_cells_of_the_kit():
+    kit = logic_spice.KIT_CELLS
+    if not kit.exists():
+        pytest.fail(f"the kit's cell netlist {kit} is missing")
+    empty = logic_spice.empty_cells(kit.read_text())
+    assert {"sky130_fd_sc_hd__fill_1", "sky130_fd_sc_hd__tapvpwrvgnd_1"} <= empty
+    assert not {"sky130_fd_sc_hd__decap_3", "sky130_fd_sc_hd__diode_2", "sky130_fd_sc_hd__conb_1",
+                "sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__dlygate4sd3_1"} & empty
 
 
 def broken(change):
