@@ -8,7 +8,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 RAMP    := build/signoff/bucvtc.sim.ramp/spec/ramp/tt
 
-.PHONY: setup rtl flow logic layout layout-plot test unit signoff ramp corners crossings clean
+.PHONY: setup rtl flow logic logic-bench layout layout-plot test unit signoff ramp corners crossings clean
 
 setup:
 	bash scripts/setup.sh
@@ -38,6 +38,10 @@ build/logic/bucvtc_control.spice: $(FLOW_NETLIST) scripts/logic_spice.py
 	$(PYTHON) scripts/logic_spice.py build/logic/bucvtc_control.json $@
 
 logic: build/logic/bucvtc_control.spice
+
+# ---- logic in Icarus: testbench against the model, reset test --------------------
+logic-bench: setup
+	$(PYTHON) -m bucvtc.logic
 
 # ---- drawn VTC core ----------------------------------------------------------------
 CORE_CELLS := cells/vtc_core.spice cells/starved_fall.spice cells/rise_path.spice cells/pulse_former.spice
