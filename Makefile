@@ -6,6 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 RAMP    := build/signoff/bucvtc.sim.ramp/spec/ramp/tt
 
 .PHONY: setup rtl flow logic logic-bench layout layout-plot test unit signoff ramp corners crossings clean
@@ -32,9 +33,11 @@ flow: $(FLOW_NETLIST)
 # ---- routed logic as kit cells, for the power bench ----------------------------------
 # Clock-tree, hold, port and decap cells stay in, since they draw power.
 # logic_spice.py drops the cells whose kit netlist holds no device (fill, tap).
+# The Liberty gives it the cells' pin directions, for the open outputs.
 build/logic/bucvtc_control.spice: $(FLOW_NETLIST) scripts/logic_spice.py
 	mkdir -p build/logic
-	yosys -q -l build/logic/read.log -p "read_verilog $<; write_json build/logic/bucvtc_control.json"
+	yosys -q -l build/logic/read.log -p "read_liberty -lib $(LIBERTY); read_verilog $<; \
+	  write_json build/logic/bucvtc_control.json"
 	$(PYTHON) scripts/logic_spice.py build/logic/bucvtc_control.json $@
 
 logic: build/logic/bucvtc_control.spice

@@ -829,3 +829,23 @@ The fall-side clock of note 45 delays the fall of V1 by 1.68 ns at
 ss_cold, which would put the aperture past the window. That fits the
 step codes of note 52, which were still falling at the last phase. This is read from those figures; the merged core was not
 run again.
+
+70. The ones count missed its setup at the slow corner
+======================================================
+
+The first complete ``make flow`` (sky130hd, ss_n40C_1v60 and ff_n40C_1v95,
+5 % derate, T at 8.1 ns, CODE due 5 ns after the edge) routed without a
+violation and met hold (0.054 ns at the fast corner), but its setup slack
+was -4.45 ns at the slow corner (+1.44 ns at the fast one). CODE[3]
+settled 9.45 ns after the edge: 0.56 ns of clock tree, 0.85 ns of
+clock-to-Q, 7.75 ns of count in 14 cells and a 0.29 ns port buffer. The
+count was mapped as full adders, with three-input XORs of 1.14 ns and
+maj3 cells of 0.8 ns at that corner. ABC maps for the typical Liberty,
+and the flow's ABC script does not use its delay target: ABC clock
+periods from 3000 to 400 ps gave the same netlist (synthesis alone).
+
+The first attempt was a balanced adder tree (pairs of taps, then sums of
+2, 3, 4 and 5 bits) with xor3 and xnor3 kept out of the mapping. It read
+-3.50 ns, with maj3, or3 and o31a cells of 0.6 to 1.0 ns in the path.
+The figures of the attempts on the count come from whole flow runs
+on trial copies of the RTL and the flow settings.

@@ -16,13 +16,16 @@ set_timing_derate -late  -net_delay  1.05
 # T changes once a conversion, when the TDC's sample clock fires after the
 # rising CLK edge that starts it, and the next rising edge captures it. The
 # TDC times its sample from the same CLK net as this block's port, so both
-# delays count from the port and not from this block's clock tree. Each is
-# the edge of T at the logic end of a 15 fF wire, clock-to-Q included.
-# Latest:   TLATEST
-# Earliest: TEARLIEST
+# delays count from the port and not from this block's clock tree.
+# The latest sample fires 7.5 ns after the edge at ss_cold (rail ramp margin
+# run at 2.00 V) and T reaches the logic 0.60 ns later (tdc bench), as the
+# design notes record in sections 33 and 49. The driving cell adds its
+# delay into the port's load once more, which is kept as margin.
+# T never changes ahead of the edge that starts its conversion, so the
+# earliest arrival is the edge itself.
 set thermometer [get_ports {T[*]}]
-set_input_delay -clock CLK -max 7.50 $thermometer
-set_input_delay -clock CLK -min 1.50 $thermometer
+set_input_delay -clock CLK -max 8.1 $thermometer
+set_input_delay -clock CLK -min 0.0 $thermometer
 set_driving_cell -lib_cell sky130_fd_sc_hd__dfxtp_1 -pin Q $thermometer
 
 # ---- search start ----------------------------------------------------------------

@@ -19,13 +19,18 @@ command -v openroad >/dev/null || { echo "flow: openroad is not on PATH" >&2; ex
 # A run left half done by an older configuration is not resumed.
 rm -rf "$work"
 mkdir -p "$work"
-start=$(date +%s)
-if ! make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
-     NUM_CORES=$threads finish >"$work/flow.log" 2>&1; then
+TIMEFORMAT="wall_s %R
+cpu_s  %U %S"
+if ! { time nice make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
+         NUM_CORES=$threads finish >"$work/flow.log" 2>&1 ; } 2>"$work/time.txt"; then
   tail -n 20 "$work/flow.log" >&2
   echo "flow: the OpenROAD flow failed; its log is build/flow/flow.log" >&2
   exit 1
 fi
 
-printf 'wall_s  %d\nthreads %d\n' "$(( $(date +%s) - start ))" "$threads" >"$work/run.txt"
-echo "flow: done in $(( $(date +%s) - start )) s on $threads threads"
+# ---- run time ------------------------------------------------------------------
+read -r _ wall <"$work/time.txt"
+read -r _ user kernel < <(sed -n 2p "$work/time.txt")
+cpu=$(awk -v user="$user" -v kernel="$kernel" 'BEGIN { printf "%.1f", user + kernel }')
+printf 'wall_s  %s\ncpu_s   %s\nthreads %d\n' "$wall" "$cpu" "$threads" >"$work/run.txt"
+echo "flow: done in $wall s wall, $cpu s of processor time, NUM_CORES $threads"

@@ -55,7 +55,9 @@ def bit_names(module):
 def netlist(design, top, cell_ports, empty=frozenset()):
     """SPICE text of the top module, each cell placed with the kit's port order.
 
-    Cells of the types in empty hold no device and are left out.
+    Cells of the types in empty hold no device and are left out. An open
+    output, such as that of a clock-tree dummy load, gets a net of its own;
+    the cell types' port directions come from the Liberty read with the netlist.
     """
     try:
         module = design["modules"][top]
@@ -76,6 +78,10 @@ def netlist(design, top, cell_ports, empty=frozenset()):
             raise ValueError(f"a cell pin is tied to the undefined value {bit}")
         return names.get(bit, f"n{bit}")
 
+    def outputs(kind):
+        ports = design["modules"].get(kind, {}).get("ports", {})
+        return {port for port, entry in ports.items() if entry.get("direction") == "output"}
+
     lines = [f".subckt {top} " + " ".join(PORTS)]
     cells = [(name, cell) for name, cell in sorted(module["cells"].items()) if cell["type"] not in empty]
     for index, (name, cell) in enumerate(cells):
@@ -91,6 +97,8 @@ def netlist(design, top, cell_ports, empty=frozenset()):
                 pins.append(net(bits[0]))
             elif port in SUPPLIES:
                 pins.append(SUPPLIES[port])
+            elif port in outputs(kind):
+                pins.append(f"open{index}_{port}")
             else:
                 raise ValueError(f"pin {port} of cell {name} ({kind}) is not connected")
         lines.append(f"X{index} " + " ".join(pins) + f" {kind}")

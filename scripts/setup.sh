@@ -5,11 +5,11 @@
 set -euo pipefail
 
 # ---- machine tools -----------------------------------------------------------
-# ngspice 45 with its Icarus bridge, Icarus 13, Yosys, Magic, Netgen and
+# ngspice 45 with its Icarus bridge, Icarus 13, Yosys, Magic, Netgen, OpenROAD and
 # signoff come with the machine; Debian's own ngspice and iverilog are too old
 # for d_cosim.
 missing=()
-for tool in ngspice iverilog vvp yosys magic netgen signoff make; do
+for tool in ngspice iverilog vvp yosys magic netgen openroad signoff make; do
   command -v "$tool" >/dev/null || missing+=("$tool")
 done
 if [ ${#missing[@]} -gt 0 ]; then
@@ -22,6 +22,7 @@ if ! grep -q "version 1[3-9]" <<<"$version"; then
   exit 1
 fi
 [ -n "${PDK_ROOT:-}" ] && [ -d "$PDK_ROOT/sky130A" ] || { echo "setup: PDK_ROOT does not hold sky130A" >&2; exit 1; }
+[ -n "${FLOW_HOME:-}" ] && [ -f "$FLOW_HOME/Makefile" ] || { echo "setup: FLOW_HOME does not hold the OpenROAD flow" >&2; exit 1; }
 
 # ---- Python packages -------------------------------------------------------------
 if ! python3 -c "import numpy, pytest, matplotlib, klayout.db" 2>/dev/null; then

@@ -101,6 +101,22 @@ def test_empty_cells_of_the_kit():
                 "sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__dlygate4sd3_1"} & empty
 
 
+def test_open_outputs_get_nets_of_their_own():
+    changed = design()
+    changed["modules"]["sky130_fd_sc_hd__inv_1"] = {
+        "ports": {"A": {"direction": "input", "bits": [2]}, "Y": {"direction": "output", "bits": [3]}}}
+    cells = changed["modules"]["bucvtc_control"]["cells"]
+    cells["load"] = {"type": "sky130_fd_sc_hd__inv_1", "connections": {"A": [900]}}
+    cells["other"] = {"type": "sky130_fd_sc_hd__inv_1", "connections": {"A": [900]}}
+    text = logic_spice.netlist(changed, "bucvtc_control", logic_spice.kit_ports(KIT))
+    assert "X2 n900 VSS VSS VDD VDD open2_Y sky130_fd_sc_hd__inv_1" in text
+    assert "X3 n900 VSS VSS VDD VDD open3_Y sky130_fd_sc_hd__inv_1" in text
+
+    cells["load"]["connections"] = {"Y": [901]}
+    with pytest.raises(ValueError, match="pin A of cell load"):
+        logic_spice.netlist(changed, "bucvtc_control", logic_spice.kit_ports(KIT))
+
+
 def broken(change):
     changed = copy.deepcopy(design())
     change(changed["modules"]["bucvtc_control"])
