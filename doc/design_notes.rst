@@ -849,3 +849,50 @@ The first attempt was a balanced adder tree (pairs of taps, then sums of
 -3.50 ns, with maj3, or3 and o31a cells of 0.6 to 1.0 ns in the path.
 The figures of the attempts on the count come from whole flow runs
 on trial copies of the RTL and the flow settings.
+
+71. Sorting ahead of the register was rebuilt by the mapper
+===========================================================
+
+T settles 8.1 ns after the edge, and the register's clock arrives 0.52 ns
+after it at the slow corner, so about 1.8 ns before the register is
+unused. The second attempt sorted the taps in groups of four there, ones
+first, and merged the groups after the register with Batcher's odd-even
+network before encoding the sorted word. Sorting keeps the number of
+ones, so a bubble is still counted. With the slow cells of
+``flow/config.mk`` kept out of the mapping it read -2.03 ns, and -1.72 ns
+with the output ports unbuffered, a hold margin of 0.05 ns and larger
+clock-tree clusters, which left the tree's two levels as they were.
+Groups of eight ahead of the register read -1.39 ns after it and -0.69 ns
+ahead of it. Flattened, ABC rebuilt both networks into paths of 12 to 14 cells,
+part of them fan-out buffers. Hold repair also put a delay cell
+(dlygate4sd3_1, 1.1 ns at the slow corner) on T inputs whose path to the
+register had one or two gates, because T may change at the edge
+itself and the fast corner's clock reaches the register 0.23 ns later.
+
+72. Sorting stages kept apart met the setup
+===========================================
+
+In the third attempt each stage is a block of its own that synthesis
+keeps (``keep_hierarchy``): groups of four are sorted and merged into
+sorted groups of eight ahead of the register, and two merges after it
+give sorted halves of 16 taps. A merge is a direct sum of products (tap k
+of the merged group is set when one group has i ones and the other at
+least k - i).
+The encoder takes CODE[4:2] from thresholds of the sum at multiples of
+four and CODE[1:0] from each half's own count modulo four, which keeps
+the fan-out of a sorted tap near nine. OVER has a flop of its own, since
+sorting moves tap 32 when its group holds a bubble. Without bubbles the
+register holds the thermometer itself.
+
+``make flow`` then reads no routing violation, setup slack 0.133 ns at
+the slow corner (T[28] into the register; CODE[2] settles at 4.82 ns with
+0.18 ns to spare) and 1.49 ns at the fast one, and hold slack 0.030 ns at
+the fast corner and 0.178 ns at the slow one. The kit-cell netlist of the
+power bench grows from 479 to 640 cells (``make logic``). The power bench
+was not run on it. Its deck at tt renders with this netlist, and ngspice
+reached the transient's initial solution before the run was stopped at
+120 s. Two runs took 227 and 237 s of wall time and 294 and
+292 s of processor time at NUM_CORES 2, against 142 s and 163 s for the adder
+count. The logic bench (472738 checks) and the reset test pass, and the
+planted registered-tap fault still fails the logic bench (280077
+failures).

@@ -120,9 +120,12 @@ stands.
        2.3 ns at ss_cold and can capture a half-settled sum.
      - serious
      - The thermometer is registered on the rising CLK edge and counted
-       after the register, so the count has a whole period. CODE then needs
-       an output-delay budget in the flow.
-     - logic checks in tests/test_control.py; the flow is not built yet
+       after the register, with CODE given an output-delay budget of half a
+       period in the flow. The taps are sorted in groups of eight ahead of
+       the register, in the time left after T settles, to fit the count
+       into that budget (design notes 70 to 72).
+     - logic checks in tests/test_control.py and the logic bench; the
+       flow's rows logic_setup_slack and logic_hold_slack
    * - 2
      - The trim search decides its top bits before the selected taps have
        settled after CAL changes.

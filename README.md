@@ -64,7 +64,7 @@ ff_hot); the vtc, droop and vtc_core benches at the logic's reset word, 48.
 | over_range_low (own row, code at 1.40 V) | 0 | 0 | 0 | 0 | met |
 | over_range_high (own row, OVER at 2.30 V) | 1 | 1 | 1 | 1 | met |
 | model_inl | at most 0.5 LSB | not built | | | open |
-| logic bench, reset test, flow rows | | not built | | | open |
+| logic bench, reset test, flow rows | | not in that run | | | met when run alone (below) |
 | vtc_core: vtc_linearity_core | at most 2 % of span | 3.06 | 1.38 | 5.70 | open |
 | vtc_core: DRC, LVS, planted layout fault | zero errors, match, caught | pass | | | met |
 | planted bypass fault (fails gain_ratio) | caught | pass | | | met |
@@ -75,6 +75,13 @@ at 2.00 V to the fall of CKV 1.89 ns at ss_cold; drawn core 6628 um2 with
 518 fF of extracted wiring. The rail ramp at tt is plotted in
 `doc/ramp_tt.png` (made from that run's codes by `scripts/plot_ramp.py`), and
 the layout in `doc/vtc_core_layout.png`.
+
+The logic's rows were not part of that run. Run alone on this commit's
+logic, `make logic-bench` read 472738 checks with 0 failures and a reset
+test of 179 samples with no unknown output bit, and `make flow` read no
+routing violation, a worst setup slack of 0.133 ns at the slow corner
+(ss_n40C_1v60) and a worst hold slack of 0.030 ns at the fast corner
+(ff_n40C_1v95), both with a 5 % derate.
 
 ## Quick start
 
@@ -96,7 +103,8 @@ and always writes the plot, also when a row is missed.
 | `signoff` | the project's sign-off command; `make test` runs it whole on each configuration |
 | ngspice 45 with its `ivlng` bridge | every bench |
 | Icarus Verilog 13 | the control logic in d_cosim, its testbench and reset test (`make logic-bench`), and its tests |
-| Yosys | the logic's gate-level netlist of kit cells for the power bench |
+| OpenROAD-flow-scripts (`$FLOW_HOME`) | the logic's stock sky130hd flow (`make flow`), slow and fast corners |
+| Yosys | reads the flow's routed netlist into the kit-cell netlist of the power bench |
 | KLayout's `klayout.db` Python module | the drawn VTC core (`scripts/draw_vtc_core.py`) |
 | Magic, Netgen | DRC, extraction and LVS of the drawn core, through `signoff` |
 | SKY130 (`$PDK_ROOT/sky130A`) | device models and the standard-cell transistor netlists |
@@ -111,7 +119,8 @@ which CI prints.
 | Path | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a block: divider, starved_fall, rise_path, pulse_former, vtc_core, the TDC stages, tap inverter, line and TDC, and the top bucvtc |
-| `rtl/` | bucvtc_control in SystemVerilog: code register, ones count, trim search |
+| `rtl/` | bucvtc_control in SystemVerilog: tap sorting, code register, code encoder, trim search |
+| `flow/` | settings, constraints and final-report script of the logic's OpenROAD flow |
 | `benches/` | ngspice decks (vtc, tdc, divider step, kit devices, power, drawn core), their post scripts, the d_cosim wrapper of the logic, the logic's testbench, reference model and reset test, crossing corners |
 | `bucvtc/` | command benches (ramp, droop, logic), measurements, segment runner |
 | `scripts/` | layout of the VTC core, plots, logic netlist, set-up, crossing runs |
@@ -134,3 +143,7 @@ each corner. The run on a clean clone of commit 0f8dea0, with the same
 circuits, took 3027 s, over the 45 minutes: its power bench alone took
 2622 s against 1909 s before, and a ramp conversion 22.8 s of one thread.
 `make ramp` alone takes about 15 minutes on an idle machine.
+`make flow` (the logic's OpenROAD flow at NUM_CORES 2) took 227 and 237 s
+of wall time and 294 and 292 s of processor time in two runs of this
+commit's logic. The flow bench
+reruns it only when the RTL or a flow file has changed.
