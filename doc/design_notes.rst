@@ -872,7 +872,7 @@ replaces, with at most a few other runs on the machine.
   benches fill the cores that the converter's single-thread power bench
   leaves idle at the end of its run.
 
-80. The model's decks in the ramp repeated the vtc bench
+59. The model's decks in the ramp repeated the vtc bench
 ========================================================
 
 The first build of the model ran the whole vtc bench deck (19 rail points,
@@ -891,16 +891,16 @@ bench is repeated, and the vtc and tdc decks are as they were before the
 model. The four transfer decks took 85, 74 and 76 s at tt, ss_cold and
 ff_hot (make model-corners), 235 s over the three corners.
 
-81. The last rail point of the vtc edges deck lost its CKV fall
+60. The last rail point of the vtc edges deck lost its CKV fall
 ===============================================================
 
 At ss_cold the model bench stopped with the measure ckvf11 missing: CKV
 fell 8.56 ns after its last rising edge, and the transient ended at 8.5 ns.
 The transient now ends 9.5 ns after that edge, still ahead of the next
-clock edge. The ramp run of note 82 was made before this change, and the
+clock edge. The ramp run of note 61 was made before this change, and the
 model's figures at tt were the same after it.
 
-82. The ramp step rounds the INL comparison
+61. The ramp step rounds the INL comparison
 ===========================================
 
 The rail ramp steps by half an LSB, so each transition level that it finds
@@ -918,7 +918,7 @@ The model's INL at its own searched word is 1.08 LSB and the transistors'
 (both searches), and words 6 and 49 at ss_cold and ff_hot, where the rail
 ramp of the CI run of commit 76c5479 searched 7 and 50.
 
-83. A second circuit fault for the model
+62. A second circuit fault for the model
 ========================================
 
 The planted fault for the model's rows leaves the tRISE inverter with one
@@ -928,3 +928,70 @@ jitter of 0.143 LSB rms, 0.140 LSB of it from tr, against 0.059 LSB
 noise deck cuts the tRISE inverter from the rise_path netlist at run time,
 so the fault needs no redraw of the core, and it costs one run of about
 70 s at tt.
+
+63. The ones count missed its setup at the slow corner
+======================================================
+
+The first complete ``make flow`` (sky130hd, ss_n40C_1v60 and ff_n40C_1v95,
+5 % derate, T at 8.1 ns, CODE due 5 ns after the edge) routed without a
+violation and met hold (0.054 ns at the fast corner), but its setup slack
+was -4.45 ns at the slow corner (+1.44 ns at the fast one). CODE[3]
+settled 9.45 ns after the edge: 0.56 ns of clock tree, 0.85 ns of
+clock-to-Q, 7.75 ns of count in 14 cells and a 0.29 ns port buffer. The
+count was mapped as full adders, with three-input XORs of 1.14 ns and
+maj3 cells of 0.8 ns at that corner. ABC maps for the typical Liberty,
+and the flow's ABC script does not use its delay target: ABC clock
+periods from 3000 to 400 ps gave the same netlist (synthesis alone).
+
+The first attempt was a balanced adder tree (pairs of taps, then sums of
+2, 3, 4 and 5 bits) with xor3 and xnor3 kept out of the mapping. It read
+-3.50 ns, with maj3, or3 and o31a cells of 0.6 to 1.0 ns in the path.
+The figures of the attempts on the count come from whole flow runs
+on trial copies of the RTL and the flow settings.
+
+64. Sorting ahead of the register was rebuilt by the mapper
+===========================================================
+
+T settles 8.1 ns after the edge, and the register's clock arrives 0.52 ns
+after it at the slow corner, so about 1.8 ns before the register is
+unused. The second attempt sorted the taps in groups of four there, ones
+first, and merged the groups after the register with Batcher's odd-even
+network before encoding the sorted word. Sorting keeps the number of
+ones, so a bubble is still counted. With the slow cells of
+``flow/config.mk`` kept out of the mapping it read -2.03 ns, and -1.72 ns
+with the output ports unbuffered, a hold margin of 0.05 ns and larger
+clock-tree clusters, which left the tree's two levels as they were.
+Groups of eight ahead of the register read -1.39 ns after it and -0.69 ns
+ahead of it. Flattened, ABC rebuilt both networks into paths of 12 to 14 cells,
+part of them fan-out buffers. Hold repair also put a delay cell
+(dlygate4sd3_1, 1.1 ns at the slow corner) on T inputs whose path to the
+register had one or two gates, because T may change at the edge
+itself and the fast corner's clock reaches the register 0.23 ns later.
+
+65. Sorting stages kept apart met the setup
+===========================================
+
+In the third attempt each stage is a block of its own that synthesis
+keeps (``keep_hierarchy``): groups of four are sorted and merged into
+sorted groups of eight ahead of the register, and two merges after it
+give sorted halves of 16 taps. A merge is a direct sum of products (tap k
+of the merged group is set when one group has i ones and the other at
+least k - i).
+The encoder takes CODE[4:2] from thresholds of the sum at multiples of
+four and CODE[1:0] from each half's own count modulo four, which keeps
+the fan-out of a sorted tap near nine. OVER has a flop of its own, since
+sorting moves tap 32 when its group holds a bubble. Without bubbles the
+register holds the thermometer itself.
+
+``make flow`` then reads no routing violation, setup slack 0.133 ns at
+the slow corner (T[28] into the register; CODE[2] settles at 4.82 ns with
+0.18 ns to spare) and 1.49 ns at the fast one, and hold slack 0.030 ns at
+the fast corner and 0.178 ns at the slow one. The kit-cell netlist of the
+power bench grows from 479 to 640 cells (``make logic``). The power bench
+was not run on it. Its deck at tt renders with this netlist, and ngspice
+reached the transient's initial solution before the run was stopped at
+120 s. Two runs took 227 and 237 s of wall time and 294 and
+292 s of processor time at NUM_CORES 2, against 142 s and 163 s for the adder
+count. The logic bench (472738 checks) and the reset test pass, and the
+planted registered-tap fault still fails the logic bench (280077
+failures).

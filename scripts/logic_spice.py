@@ -29,6 +29,16 @@ def kit_ports(text):
     return ports
 
 
+def empty_cells(text):
+    """Kit cells whose netlist holds no device, such as the fill and tap cells."""
+    empty = set()
+    for name, body in re.findall(r"(?msi)^\.subckt\s+(\S+)[^\n]*(?:\n\+[^\n]*)*\n(.*?)^\.ends", text):
+        lines = [line.strip() for line in body.split("\n")]
+        if not any(line and line[0] not in "*+." for line in lines):
+            empty.add(name)
+    return empty
+
+
 def bit_names(module):
     """SPICE net names of the module's port bits: T16, CODE4, CLK and so on."""
     names = {}
@@ -42,8 +52,13 @@ def bit_names(module):
     return names
 
 
-def netlist(design, top, cell_ports):
-    """SPICE text of the synthesized top module, each cell placed with the kit's port order."""
+def netlist(design, top, cell_ports, empty=frozenset()):
+    """SPICE text of the top module, each cell placed with the kit's port order.
+
+    Cells of the types in empty hold no device and are left out. An open
+    output, such as that of a clock-tree dummy load, gets a net of its own;
+    the cell types' port directions come from the Liberty read with the netlist.
+    """
     try:
         module = design["modules"][top]
     except (KeyError, TypeError):
@@ -63,8 +78,13 @@ def netlist(design, top, cell_ports):
             raise ValueError(f"a cell pin is tied to the undefined value {bit}")
         return names.get(bit, f"n{bit}")
 
+    def outputs(kind):
+        ports = design["modules"].get(kind, {}).get("ports", {})
+        return {port for port, entry in ports.items() if entry.get("direction") == "output"}
+
     lines = [f".subckt {top} " + " ".join(PORTS)]
-    for index, (name, cell) in enumerate(sorted(module["cells"].items())):
+    cells = [(name, cell) for name, cell in sorted(module["cells"].items()) if cell["type"] not in empty]
+    for index, (name, cell) in enumerate(cells):
         kind = cell["type"]
         if kind not in cell_ports:
             raise ValueError(f"cell {name} is a {kind}, which the kit's SPICE does not hold")
@@ -77,6 +97,8 @@ def netlist(design, top, cell_ports):
                 pins.append(net(bits[0]))
             elif port in SUPPLIES:
                 pins.append(SUPPLIES[port])
+            elif port in outputs(kind):
+                pins.append(f"open{index}_{port}")
             else:
                 raise ValueError(f"pin {port} of cell {name} ({kind}) is not connected")
         lines.append(f"X{index} " + " ".join(pins) + f" {kind}")
@@ -87,7 +109,8 @@ def netlist(design, top, cell_ports):
 def main(source, target):
     try:
         design = json.loads(pathlib.Path(source).read_text())
-        text = netlist(design, "bucvtc_control", kit_ports(KIT_CELLS.read_text()))
+        kit = KIT_CELLS.read_text()
+        text = netlist(design, "bucvtc_control", kit_ports(kit), empty_cells(kit))
     except (OSError, ValueError) as error:
         sys.exit(f"logic_spice: {error}")
     banner = ["* " + "=" * 76, f"* {pathlib.Path(target).name}    logic as kit cells, written from {pathlib.Path(source).name}",
