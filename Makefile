@@ -62,11 +62,23 @@ layout-plot: layout
 unit: setup rtl
 	$(PYTHON) -m pytest -q tests
 
-test: unit logic layout
-	bash scripts/signoff_all.sh $(CONFIGS)
+# The drawn core's sign-off needs only the layout, so it runs while the flow
+# builds the logic netlist that the converter's power bench needs. The unit
+# tests run beside both.
+SIGNOFF_RUNS := $(patsubst signoff/%.toml,signoff-%,$(CONFIGS))
 
-signoff: rtl logic layout
-	bash scripts/signoff_all.sh $(CONFIGS)
+test: setup
+	$(MAKE) --no-print-directory -j4 unit $(SIGNOFF_RUNS)
+	bash scripts/signoff_report.sh $(CONFIGS)
+
+signoff: setup
+	$(MAKE) --no-print-directory -j4 $(SIGNOFF_RUNS)
+	bash scripts/signoff_report.sh $(CONFIGS)
+
+signoff-%: layout
+	bash scripts/signoff_one.sh signoff/$*.toml
+
+signoff-bucvtc: rtl logic
 
 # ---- main job: the rail ramp at tt -------------------------------------------
 # signoff sim exits non-zero on a missed row, so its status is reported and

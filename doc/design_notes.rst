@@ -868,9 +868,10 @@ replaces, with at most a few other runs on the machine.
   segment deck spends about 60 s of one thread on netlist expansion and one
   conversion on its warm-up, so this saves about 230 s of processor time a
   corner. This was not timed apart from the whole CI run.
-- The two sign-off configurations now run side by side, so the drawn core's
-  benches fill the cores that the converter's single-thread power bench
-  leaves idle at the end of its run.
+- The two sign-off configurations now run side by side. The drawn core's
+  sign-off starts once its layout is drawn, while the OpenROAD flow (about
+  230 s, mostly on one thread) builds the logic netlist that the
+  converter's power bench needs, and the unit tests run beside both.
 
 59. The model's decks in the ramp repeated the vtc bench
 ========================================================

@@ -19,9 +19,11 @@ command -v openroad >/dev/null || { echo "flow: openroad is not on PATH" >&2; ex
 # A run left half done by an older configuration is not resumed.
 rm -rf "$work"
 mkdir -p "$work"
+# The flow's own make runs its steps one after another, outside the job
+# server of a parallel make test.
 TIMEFORMAT="wall_s %R
 cpu_s  %U %S"
-if ! { time nice make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
+if ! { time env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
          NUM_CORES=$threads finish >"$work/flow.log" 2>&1 ; } 2>"$work/time.txt"; then
   tail -n 20 "$work/flow.log" >&2
   echo "flow: the OpenROAD flow failed; its log is build/flow/flow.log" >&2
