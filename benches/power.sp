@@ -5,9 +5,7 @@ power bench: whole converter and gate-level logic at 100 MS/s over the rail rang
 * The blocks are wired as in the converter top, but each block has its own
 * supply source so that its share can be measured. Keep the two in step.
 
-.include $ROOT/build/logic/bucvtc_control.spice
-
-.param vdd=1.8
+.include ../build/logic/bucvtc_control.spice
 
 * ---- supplies --------------------------------------------------------------
 VDDDIV vdd_div   0  {vdd}
@@ -16,7 +14,8 @@ VDDTDC vdd_tdc   0  {vdd}
 VDDLOG vdd_logic 0  {vdd}
 
 * ---- inputs ----------------------------------------------------------------
-* 11 conversions on a rail ramp from 1.55 to 1.95 V; the first is discarded.
+* One part of the rail ramp: the first conversion is discarded, and the
+* power bench (bucvtc/power.py) sets each part's rails and times.
 VREF  vref0  0  1.75
 RREF  vref0  vref 100
 VSNS  vsns0  0  PWL(0 1.55 11n 1.55 101n 1.95 120n 1.95)
@@ -76,7 +75,7 @@ CDONE  cal_done 0 5f
 .save i(vdddiv) i(vddvtc) i(vddtdc) i(vddlog) i(vref) i(vsns) i(vclk) v(vsns0) v(vref) v(clk)
 + v(code4) v(code3) v(code2) v(code1) v(code0) v(over)
 
-* ---- power over conversions 1 to 10 -----------------------------------------
+* ---- power over the measured conversions ------------------------------------
 .meas tran p_div    avg par('-i(vdddiv)*vdd') from=11n to=111n
 .meas tran p_vtc    avg par('-i(vddvtc)*vdd') from=11n to=111n
 .meas tran p_tdc    avg par('-i(vddtdc)*vdd') from=11n to=111n
@@ -93,7 +92,7 @@ CDONE  cal_done 0 5f
 .meas tran rail_mw     param='p_rail*1e3'
 .meas tran total_mw    param='(p_div+p_vtc+p_tdc+p_logic+p_ref+p_rail+p_clock)*1e3'
 
-* ---- codes of the gate-level logic at both ends of the ramp -------------------
+* ---- codes of the gate-level logic at both ends of the part -------------------
 .meas tran c4a find v(code4) at=26n
 .meas tran c3a find v(code3) at=26n
 .meas tran c2a find v(code2) at=26n

@@ -17,12 +17,11 @@ SEARCH_RAILS = (1.55, 1.95)             # V, rail during the two searches
 OVER_RANGE   = (1.40, 2.30)             # V
 OVER_RUN     = 3                        # conversions at each over-range point
 
-# Every segment deck spends about 60 s of one thread expanding the netlist
-# before its first conversion, and a conversion costs 11 to 15 s at tt. In CI
-# the three corners' ramps share the cores with every other bench, so fewer,
-# longer segments cost less processor time. A segment of 17 conversions
-# needs about 5 minutes of one thread.
-SEGMENTS     = 4
+# A conversion costs 11 to 15 s of one thread at tt (a segment of 24 in 317 to
+# 350 s). Seven segments share eight cores with the three short runs, so the
+# second wave lasts about 24 conversions and the search wave 22: 8 to 11
+# minutes on 8 cores. An eighth segment would only queue the short runs.
+SEGMENTS     = 7
 
 # CAL_START rises halfway through conversion 0, so the search starts on edge 1
 START_AT     = converter.edge(0) + converter.PERIOD / 2

@@ -859,15 +859,31 @@ replaces, with at most a few other runs on the machine.
   At tt the bench took 870 s of one thread against 1909 s for 20
   conversions on an idle machine (note 53), and read 1.31 mW in all
   (tdc 0.80, vtc_core 0.32, logic 0.14, divider 0.05 mW) against 1.30 mW.
+  With the sorted-tap logic of note 65 (640 kit cells) the same deck took
+  2439 s of analysis in the CI run of commit 22a2755, beside the other
+  benches, and ended about ten minutes after all of them. The bench now
+  runs the ramp as four parts side by side, each of three measured
+  conversions, and prints the mean of the parts. Each part starts from
+  reset and discards two conversions: with one discarded, three parts read
+  1.49 mW (logic 0.325 mW), since each took the code register's first
+  change from the reset word into its window. With two discarded the four
+  parts took 844 to 893 s of analysis each at tt, beside one other run, and
+  read 1.41 mW (tdc 0.80, vtc_core 0.31, logic 0.25, divider 0.05 mW). The
+  first code of a part can sit one code under the last of the part below
+  it, since each starts from reset, so the bench checks the codes within
+  each part only.
 - A logic stand-in that holds a fixed trim word with the search left out
   saved 2 % on a ramp segment (162 against 166 s) when both ran side by
   side, and read the same codes as the logic in d_cosim. That gain did not
   pay for a second model of the logic, so it was not kept. With a 100 ps
   step the same stand-in read three codes one low.
-- The ramp runs its 65 rail points as four segments instead of seven. Each
-  segment deck spends about 60 s of one thread on netlist expansion and one
-  conversion on its warm-up, so this saves about 230 s of processor time a
-  corner. This was not timed apart from the whole CI run.
+- Four ramp segments instead of seven would save about 230 s of processor
+  time a corner, since each segment deck spends about 60 s of one thread on
+  netlist expansion and one conversion on its warm-up. In the CI run of
+  commit 22a2755 the other segment bounds changed the transistors' codes at
+  tt: their INL read 1.218 against 1.20 LSB, and model_inl_agreement_lsb
+  0.520 against 0.486 with seven segments (note 61), over the 0.5 LSB
+  limit. The ramp keeps seven segments.
 - The two sign-off configurations now run side by side. The drawn core's
   sign-off starts once its layout is drawn, while the OpenROAD flow (about
   230 s, mostly on one thread) builds the logic netlist that the
@@ -988,10 +1004,9 @@ register holds the thermometer itself.
 the slow corner (T[28] into the register; CODE[2] settles at 4.82 ns with
 0.18 ns to spare) and 1.49 ns at the fast one, and hold slack 0.030 ns at
 the fast corner and 0.178 ns at the slow one. The kit-cell netlist of the
-power bench grows from 479 to 640 cells (``make logic``). The power bench
-was not run on it. Its deck at tt renders with this netlist, and ngspice
-reached the transient's initial solution before the run was stopped at
-120 s. Two runs took 227 and 237 s of wall time and 294 and
+power bench grows from 479 to 640 cells (``make logic``). In the CI run of
+commit 22a2755 the power bench read the logic at 0.283 mW against 0.138 mW
+with the adder count, and 1.44 mW in all. Two runs took 227 and 237 s of wall time and 294 and
 292 s of processor time at NUM_CORES 2, against 142 s and 163 s for the adder
 count. The logic bench (472738 checks) and the reset test pass, and the
 planted registered-tap fault still fails the logic bench (280077
