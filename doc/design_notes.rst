@@ -1011,3 +1011,18 @@ with the adder count, and 1.44 mW in all. Two runs took 227 and 237 s of wall ti
 count. The logic bench (472738 checks) and the reset test pass, and the
 planted registered-tap fault still fails the logic bench (280077
 failures).
+
+66. The power bench's parts ran out of memory
+=============================================
+
+In the CI run of commit f3af799 (2502 s on 8 cores) the kernel stopped
+part 0 of the power bench for lack of memory, after 18 minutes, while the
+ramp, droop and tdc benches ran beside it. The stopped ngspice held 5 GB,
+and the power row read no value. The machine has 23 GB and no swap. A part
+run alone grows steadily, to 1.2 GB after 10 s and 2.8 GB after 90 s, so
+its memory follows the simulated time rather than the netlist. The deck
+saves only the supply currents and a few node voltages, and the cause of
+the growth was not found. The same bench of that commit, run alone at tt
+with its four parts side by side, read 1.41 mW. The item stays on the open
+list.
+

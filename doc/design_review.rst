@@ -208,8 +208,8 @@ covers it.
    * - R8
      - The power row passed with the logic left out.
      - serious
-     - The logic as its Yosys gate-level netlist of kit cells in the power
-       bench, power printed by block.
+     - The logic as the routed netlist of its OpenROAD flow, read by Yosys
+       into kit cells, in the power bench, power printed by block.
      - power ``total_mw`` and one figure a block
    * - R9
      - The vtc bench used the wrong trim word and loads, and could not see
@@ -242,7 +242,8 @@ covers it.
      - serious
      - Budget in conversions; droop at the reset word; conversion counts
        printed.
-     - CI wall time in the README
+     - CI wall time in the README; conversions printed by the ramp,
+       droop and power benches
    * - P4
      - A twin line costs 0.17 mW; an inverter alone leaves parity error.
      - serious

@@ -30,68 +30,64 @@ the corners.
 
 ## Results
 
-The table gives the figures of the last `signoff run` of `.ci/run` on a clean
-clone. Converter figures come from transistor benches with the drawn VTC
-core's extraction in place of its schematic; the divider, the TDC and the
-logic's kit cells are schematic. Figures not met are in `signoff/pending`,
-with their reasons.
-
-Run: `.ci/run` on a clean clone of commit 76c5479, 2026-12-24, SIGNOFF OPEN
-for both configurations (every failing item is in `signoff/pending`). The
-converter rows run at the searched trim word (7 at ss_cold, 40 at tt, 50 at
-ff_hot); the vtc, droop and vtc_core benches at the logic's reset word, 48.
+The table gives the figures of the `signoff run` of `.ci/run` on a clean
+clone of commit f3af799 (2026-12-25). Converter figures come from
+transistor benches with the drawn VTC core's extraction in place of its
+schematic, and the divider, the TDC and the logic's kit cells are
+schematic. The TDC rows come from the TDC alone (schematic), and the model
+rows from the Python model on block decks of the same corner. The converter
+rows run at the searched trim word (40 at tt, 7 at ss_cold and 50 at ff_hot), and the vtc, droop and
+vtc_core benches at the logic's reset word, 48. Both configurations read
+SIGNOFF OPEN: every failing item is in `signoff/pending`, with its reason.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | monotonic (code reversals) | 0 | 0 | 0 | 0 | met |
 | missing_codes | 0 | 0 | 0 | 0 | met |
 | endpoint | at most 5 LSB | 1.75 | 0.75 | 3.25 | met |
-| endpoint_stretch (stretch) | at most 3 LSB | 1.75 | 0.75 | 3.25 | missed at ff_hot |
-| inl (tt only) | at most 1 LSB | 1.20 | | | open |
-| function_typical (tt only) | at most 2 LSB | 2 | | | met |
+| endpoint_stretch (stretch) | at most 3 LSB | 1.75 | 0.75 | 3.25 | not met |
+| inl (tt) | at most 1 LSB | 1.20 |  |  | not met |
+| function_typical (tt) | at most 2 LSB | 2 |  |  | met |
 | function_corners | at most 5 LSB | 2 | 2 | 4 | met |
 | sine_aperture | at most 1 LSB | 1 | 1 | 1 | met |
 | droop_response | at most 1 LSB | 0 | 1 | 0 | met |
-| power (tt only) | at most 0.8 mW | 1.30 | | | open: tdc 0.80, vtc_core 0.32, logic 0.13, divider 0.05 mW |
-| vtc_linearity | at most 2 % of span | 3.27 | 1.62 | 7.43 | open |
-| vtc_linearity_mismatch (30 samples, tt) | at most 2 % of span | worst 3.75 | | | open |
-| tdc_missing_codes_mismatch (30 samples, tt) | 0 | 0 in every sample | | | met |
-| gain_ratio (own row) | 0.85 to 1.15 | 0.974 | 0.922 | 1.118 | met |
-| first_pulse_150 (own row, reset word) | at least 0.2 ns | 0.32 | 1.08 | no pulse | open |
-| tdc_parity (own row) | at most 0.2 LSB | 0.114 | 0.723 | 0.040 | open |
-| trim_agreement (own row) | at most 1 step | 0 | 0 | 0 | met |
-| trim_inside (own row) | 0 words at 0 or 63 | 0 | 0 | 0 | met |
-| over_range_low (own row, code at 1.40 V) | 0 | 0 | 0 | 0 | met |
-| over_range_high (own row, OVER at 2.30 V) | 1 | 1 | 1 | 1 | met |
-| model_inl | at most 0.5 LSB | not in that run (see below) | | | |
-| logic bench, reset test, flow rows | | not in that run | | | met when run alone (below) |
-| vtc_core: vtc_linearity_core | at most 2 % of span | 3.06 | 1.38 | 5.70 | open |
-| vtc_core: DRC, LVS, planted layout fault | zero errors, match, caught | pass | | | met |
-| planted bypass fault (fails gain_ratio) | caught | pass | | | met |
+| power (tt) | at most 0.8 mW | 1.41 (bench run alone; no value in the CI run, see below) |  |  | not met |
+| vtc_linearity | at most 2 % of span | 3.25 | 1.62 | 7.41 | not met |
+| linearity_ratio (stretch) | at least 3 | 2.92 | 6.38 | 1.11 | not met |
+| model_inl (tt, model) | at most 0.5 LSB | 0.486 |  |  | met |
+| gain_ratio (own) | 0.85 to 1.15 | 0.975 | 0.920 | 1.109 | met |
+| first_pulse_150 (own, reset word) | at least 0.2 ns | 0.32 | 1.08 | none | not met |
+| tdc_parity (own, schematic) | at most 0.2 LSB | 0.114 | 0.723 | 0.040 | not met |
+| trim_agreement (own) | at most 1 step | 0 | 0 | 0 | met |
+| trim_inside (own) | 0 words at 0 or 63 | 0 | 0 | 0 | met |
+| over_range_low (own, code at 1.40 V) | 0 | 0 | 0 | 0 | met |
+| over_range_high (own, OVER at 2.30 V) | 1 | 1 | 1 | 1 | met |
+| model_offset_after_trim (own, model) | at most 0.5 LSB | 0.06 | 0.12 | 0.12 | met |
+| model_jitter (own, tt, model) | at most 0.1 LSB rms | 0.059 |  |  | met |
+| vtc_linearity_mismatch (30 samples, tt) | at most 2 % of span | worst 3.76 (from 2.95) | | | not met |
+| tdc_missing_codes_mismatch (30 samples, tt, schematic) | 0 | 0 in every sample | | | met |
+| logic_bench | 0 failures | 0 of 472738 checks | | | met |
+| logic_reset | 0 unknown outputs | 0 | | | met |
+| logic_routing (flow) | 0 violations | 0 | | | met |
+| logic_setup_slack (flow, slow and fast corner) | at least 0 ns | 0.133 | | | met |
+| logic_hold_slack (flow, slow and fast corner) | at least 0 ns | 0.030 | | | met |
+| vtc_core: vtc_linearity_core | at most 2 % of span | 3.06 | 1.38 | 5.70 | not met |
+| vtc_core: DRC, LVS | zero errors, match | pass | | | met |
+| planted faults (bypass, registered tap, single rise finger, layout marker) | each caught | caught | | | met |
 
-Other figures of the same run: TDC LSB 47.9 ps at tt (34.6 at ff_hot, 81.9
-at ss_cold), DNL 0.10 LSB at tt; VTC sensitivity 3.77 ps/mV at tt; pulse end
-at 2.00 V to the fall of CKV 1.89 ns at ss_cold; drawn core 6628 um2 with
-518 fF of extracted wiring. The rail ramp at tt is plotted in
-`doc/ramp_tt.png` (made from that run's codes by `scripts/plot_ramp.py`), and
-the layout in `doc/vtc_core_layout.png`.
+In the CI run one of the power bench's four parts was stopped by the kernel
+for lack of memory (the stopped part held 5 GB), so the power row read no
+value there. The 1.41 mW (tdc 0.80, vtc_core 0.31, logic 0.25, divider
+0.05 mW) come from the same bench of commit f3af799 run alone at tt with
+`signoff sim`. The model_inl figure is the model's INL against the
+transistors' on the ramp at tt.
 
-The Python model of the converter (`bucvtc/model.py`) was run after that
-CI run, on its own block decks with the drawn core extracted.
-One run of the ramp bench at tt (`signoff sim`) read a model INL agreement
-of 0.486 LSB (row model_inl, at most 0.5), the transistors' INL 1.20 LSB
-and the model's 1.08 LSB, with searched words 40 (transistors) and 37
-(model). `make model-corners` gave a model offset after trim of 0.06,
-0.12 and 0.12 LSB at tt, ss_cold and ff_hot (1.92, 4.56 and 0.17 LSB at
-the reset word) and a jitter estimate from .noise of 0.059 LSB rms at tt.
-Its tables and those of `make model-mismatch` are in `doc/`.
-
-The logic's rows were not part of that run. Run alone on this commit's
-logic, `make logic-bench` read 472738 checks with 0 failures and a reset
-test of 179 samples with no unknown output bit, and `make flow` read no
-routing violation, a worst setup slack of 0.133 ns at the slow corner
-(ss_n40C_1v60) and a worst hold slack of 0.030 ns at the fast corner
-(ff_n40C_1v95), both with a 5 % derate.
+Other figures of the same run: TDC LSB 47.9 ps at tt (81.9 at ss_cold,
+34.6 at ff_hot) with a DNL of 0.10 LSB at tt; VTC sensitivity 3.78 ps/mV at
+tt; aperture delay 1.6, 2.3 and 1.4 ns; drawn core 6628 um2 with 518 fF of
+extracted wiring. The datasheet (`doc/datasheet.rst`) gives the figures by
+corner with their plots, the model (`doc/model.rst`) its equations, and the
+design notes (`doc/design_notes.rst`) every failure met on the way.
 
 ## Quick start
 
@@ -99,7 +95,7 @@ Two commands do all the set-up on a fresh machine of this project's kind.
 
 ```
 make ramp    # main job: trim search and rail ramp through the whole converter at tt, codes and doc/ramp_tt.png
-make test    # tests: unit tests, then signoff run on every configuration in signoff/
+make test    # tests: unit tests and signoff run on every configuration in signoff/
 ```
 
 Both run `scripts/setup.sh`, which installs the Python packages and stops
@@ -131,32 +127,26 @@ which CI prints.
 | `cells/` | one SPICE subcircuit a block: divider, starved_fall, rise_path, pulse_former, vtc_core, the TDC stages, tap inverter, line and TDC, and the top bucvtc |
 | `rtl/` | bucvtc_control in SystemVerilog: tap sorting, code register, code encoder, trim search |
 | `flow/` | settings, constraints and final-report script of the logic's OpenROAD flow |
-| `benches/` | ngspice decks (vtc, tdc, divider step, kit devices, power, drawn core, and the model's vtc edges, divider taps, tdc thresholds, trim step and noise), their post scripts, the d_cosim wrapper of the logic, the logic's testbench, reference model and reset test, crossing corners |
-| `bucvtc/` | command benches (ramp, droop, logic, model), the Python model and its block decks, measurements, segment runner |
-| `scripts/` | layout of the VTC core, plots, logic netlist, set-up, crossing runs |
+| `benches/` | ngspice decks (vtc, tdc, divider step, kit devices, power parts, drawn core, and the model's vtc edges, divider taps, tdc thresholds, trim step and noise), their post scripts, the d_cosim wrapper of the logic, the logic's testbench, reference model and reset test, crossing corners |
+| `bucvtc/` | command benches (ramp, droop, power, logic, flow report, model), the Python model and its block decks, measurements, segment runner |
+| `scripts/` | layout of the VTC core, plots, logic flow and netlist, set-up, sign-off runs, model records, crossing runs |
 | `signoff/` | configurations, locked limits, open items |
 | `tests/` | pytest tests, test cases and planted faults |
-| `doc/` | design review, design notes, plots |
+| `doc/` | datasheet, model, design review, design notes, model records, plots |
 
 The drawn core is made by `make layout` into `build/gds/vtc_core.gds`; the
 GDS is never committed. `doc/vtc_core_layout.png` is drawn from it by
-`make layout-plot`.
+`make layout-plot`, and the datasheet plots (`doc/transfer.png`,
+`doc/inl_dnl.png`, `doc/vtc_curve.png`) by `scripts/plot_datasheet.py` from
+the run folder of a `signoff run`.
 
 ## Run time
 
-The whole of `.ci/run` (set-up, 270 unit tests, logic netlist, layout, and
-`signoff run` on both configurations) took 2202 s on 8 cores for commit
-76c5479, under the 45 minutes of the architecture's budget but over its aim
-of 30. With the extracted core a whole-converter conversion costs 17 to 19 s
-of one thread, and the ramp runs 140 conversions and the droop bench 30 at
-each corner. The run on a clean clone of commit 0f8dea0, with the same
-circuits, took 3027 s, over the 45 minutes: its power bench alone took
-2622 s against 1909 s before, and a ramp conversion 22.8 s of one thread.
-`make ramp` alone takes about 15 minutes on an idle machine.
-The Python model's four transfer decks, which the ramp runs beside its
-trim search, add 235 s of processor time over the three corners (make
-model-corners), and the model_noise bench about 70 s at tt.
-`make flow` (the logic's OpenROAD flow at NUM_CORES 2) took 227 and 237 s
-of wall time and 294 and 292 s of processor time in two runs of this
-commit's logic. The flow bench
-reruns it only when the RTL or a flow file has changed.
+The whole of `.ci/run` (set-up, unit tests, logic flow and netlist, layout,
+and `signoff run` on both configurations) took 2502 s (41.7 minutes) on 8 cores for
+commit f3af799. The converter's sign-off runs about 140 whole-converter
+conversions in the ramp and 30 in the droop bench at each corner, each 17
+to 20 s of one thread, beside the vtc and tdc benches with their 30
+mismatch samples. The OpenROAD flow takes about 4 minutes before the
+converter's sign-off can start, and the drawn core's sign-off runs beside
+it. `make ramp` alone takes about 15 minutes on an idle machine.
