@@ -1021,8 +1021,11 @@ ramp, droop and tdc benches ran beside it. The stopped ngspice held 5 GB,
 and the power row read no value. The machine has 23 GB and no swap. A part
 run alone grows steadily, to 1.2 GB after 10 s and 2.8 GB after 90 s, so
 its memory follows the simulated time rather than the netlist. The deck
-saves only the supply currents and a few node voltages, and the cause of
-the growth was not found. The same bench of that commit, run alone at tt
+saves only the supply currents and a few node voltages. Over the first
+40 s of a run, storing the output at the print step alone (``.options
+interp``) or leaving out the deck's .control block changed nothing, and
+saving every vector made it grow only a little faster, so the stored
+waveforms are not the cause, which was not found. The same bench of that commit, run alone at tt
 with its four parts side by side, read 1.41 mW. The item stays on the open
 list.
 
