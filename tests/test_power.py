@@ -38,11 +38,11 @@ def test_parts_cover_the_rail_in_equal_steps():
 def test_retime_sets_one_part():
     text = power.retime(DECK, 1)
     first, last = power.part_rails(1)
-    assert f"PWL(0 {first:.6f} 21n {first:.6f} 41n {last:.6f} 60n {last:.6f})" in text
-    assert ".tran 20p 57n" in text
-    assert text.count("from=21n to=51n") == 7
+    assert f"PWL(0 {first:.6f} 21n {first:.6f} 71n {last:.6f} 90n {last:.6f})" in text
+    assert ".tran 20p 87n" in text
+    assert text.count("from=21n to=81n") == 7
     assert text.count("at=36n") == 5
-    assert text.count("at=56n") == 5
+    assert text.count("at=86n") == 5
     assert "117n" not in text and "111n" not in text
 
 
