@@ -17,8 +17,8 @@ BLOCKS   = ("divider_mw", "vtc_core_mw", "tdc_mw", "logic_mw", "clock_mw", "rail
 BITS     = ("c4", "c3", "c2", "c1", "c0")
 
 # The kit-cell logic makes one conversion cost over a minute of one thread,
-# so the ramp runs as parts side by side. A part's memory grows with its
-# simulated time, to about 5 GB in 57 ns, so two parts run, not more. Each part starts from reset. Its
+# so the ramp runs as parts side by side. Each part holds about 5 GB, so
+# two parts run beside the other benches, not more. Each part starts from reset. Its
 # second conversion is discarded as well, because the code register then
 # takes its first code over from the reset word, which a steady ramp never
 # toggles.

@@ -135,7 +135,7 @@ switches sit in wells at their own inputs.
 =============================
 
 The figures in the following table come from the ``signoff run`` of the CI
-run of commit f3af799 on a clean clone, on transistors with the drawn
+run of commit a08e984 on a clean clone, on transistors with the drawn
 core extracted, unless the column says otherwise. The converter rows run at
 the trim word searched at each corner (40 at tt, 7 at ss_cold and 50 at ff_hot); the VTC rows and the
 aperture, droop and sine rows run at the logic's reset word, 48. Limits are
@@ -217,11 +217,11 @@ the specification's, or the design's own where the row says so.
      - transistors, core extracted
    * - power (tt)
      - at most 0.8 mW
-     - 1.41
+     - 1.43
      - n/a
      - n/a
      - not met
-     - power bench run alone, core extracted (Section 10)
+     - transistors, core extracted
    * - vtc_linearity
      - at most 2 % of span
      - 3.25
@@ -470,12 +470,9 @@ the next code (step error 0, 1 and 0 LSB).
 
 The power bench converts a rail ramp from 1.55 to 1.95 V at 100 MS/s and
 the reset word at tt, with the logic as kit transistors and each block on
-its own supply. The ramp runs as four parts side by side, each of three
-measured conversions after two discarded ones from reset. In the CI run one
-part was stopped by the kernel for lack of memory, so the power row read
-no value there. The following table gives the power by block from the same
-bench of commit f3af799 run alone at tt (``signoff sim``, beside one other
-run, extracted core).
+its own supply. The ramp runs as two parts side by side, each of six
+measured conversions after two discarded ones from reset. The following
+table gives the power by block (CI run, extracted core).
 
 .. list-table::
    :header-rows: 1
@@ -486,15 +483,15 @@ run, extracted core).
    * - divider (with the sense and reference inputs)
      - 0.050
    * - vtc_core
-     - 0.312
+     - 0.317
    * - tdc
-     - 0.798
+     - 0.801
    * - logic (routed netlist as kit transistors)
-     - 0.247
+     - 0.264
    * - clock input
      - 0.001
    * - total
-     - 1.408
+     - 1.434
 
 The total exceeds the specification's 0.8 mW. The TDC line's switched
 charge sets most of it (design notes 42 and 50).
@@ -561,7 +558,7 @@ best figure and the attempts recorded in the design notes.
      - at most 1 LSB
      - 44, 55, 56
    * - power
-     - 1.41 mW at tt
+     - 1.43 mW at tt
      - at most 0.8 mW
      - 42, 50
    * - vtc_linearity

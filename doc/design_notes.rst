@@ -1019,13 +1019,18 @@ In the CI run of commit f3af799 (2502 s on 8 cores) the kernel stopped
 part 0 of the power bench for lack of memory, after 18 minutes, while the
 ramp, droop and tdc benches ran beside it. The stopped ngspice held 5 GB,
 and the power row read no value. The machine has 23 GB and no swap. A part
-run alone grows steadily, to 1.2 GB after 10 s and 2.8 GB after 90 s, so
-its memory follows the simulated time rather than the netlist. The deck
+run alone grew to 1.2 GB after 10 s and 2.8 GB after 90 s. The deck
 saves only the supply currents and a few node voltages. Over the first
 40 s of a run, storing the output at the print step alone (``.options
 interp``) or leaving out the deck's .control block changed nothing, and
 saving every vector made it grow only a little faster, so the stored
-waveforms are not the cause, which was not found. The same bench of that commit, run alone at tt
-with its four parts side by side, read 1.41 mW. The item stays on the open
-list.
+waveforms are not the cause, which was not found. The same bench of that
+commit, run alone at tt with its four parts side by side, read 1.41 mW.
+
+In the CI run of commit a08e984 each part held 5.0 GB from its first
+minute on, not a growing amount, so four parts beside the other benches
+(up to 10 GB together) did not fit. The bench now runs two parts of six
+measured conversions, each after two discarded ones. That run took 2164 s
+on 8 cores, no run was stopped, and the power bench read 1.43 mW (logic
+0.26 mW). Its two parts ended 1612 and 1902 s after the bench started.
 

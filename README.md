@@ -31,7 +31,7 @@ the corners.
 ## Results
 
 The table gives the figures of the `signoff run` of `.ci/run` on a clean
-clone of commit f3af799 (2026-12-25). Converter figures come from
+clone of commit a08e984 (2026-12-25). Converter figures come from
 transistor benches with the drawn VTC core's extraction in place of its
 schematic, and the divider, the TDC and the logic's kit cells are
 schematic. The TDC rows come from the TDC alone (schematic), and the model
@@ -51,7 +51,7 @@ SIGNOFF OPEN: every failing item is in `signoff/pending`, with its reason.
 | function_corners | at most 5 LSB | 2 | 2 | 4 | met |
 | sine_aperture | at most 1 LSB | 1 | 1 | 1 | met |
 | droop_response | at most 1 LSB | 0 | 1 | 0 | met |
-| power (tt) | at most 0.8 mW | 1.41 (bench run alone; no value in the CI run, see below) |  |  | not met |
+| power (tt) | at most 0.8 mW | 1.43 |  |  | not met |
 | vtc_linearity | at most 2 % of span | 3.25 | 1.62 | 7.41 | not met |
 | linearity_ratio (stretch) | at least 3 | 2.92 | 6.38 | 1.11 | not met |
 | model_inl (tt, model) | at most 0.5 LSB | 0.486 |  |  | met |
@@ -75,11 +75,8 @@ SIGNOFF OPEN: every failing item is in `signoff/pending`, with its reason.
 | vtc_core: DRC, LVS | zero errors, match | pass | | | met |
 | planted faults (bypass, registered tap, single rise finger, layout marker) | each caught | caught | | | met |
 
-In the CI run one of the power bench's four parts was stopped by the kernel
-for lack of memory (the stopped part held 5 GB), so the power row read no
-value there. The 1.41 mW (tdc 0.80, vtc_core 0.31, logic 0.25, divider
-0.05 mW) come from the same bench of commit f3af799 run alone at tt with
-`signoff sim`. The model_inl figure is the model's INL against the
+The power splits into tdc 0.80, vtc_core 0.32, logic 0.26 and divider
+0.05 mW. The model_inl figure is the model's INL against the
 transistors' on the ramp at tt.
 
 Other figures of the same run: TDC LSB 47.9 ps at tt (81.9 at ss_cold,
@@ -143,10 +140,10 @@ the run folder of a `signoff run`.
 ## Run time
 
 The whole of `.ci/run` (set-up, unit tests, logic flow and netlist, layout,
-and `signoff run` on both configurations) took 2502 s (41.7 minutes) on 8 cores for
-commit f3af799. The converter's sign-off runs about 140 whole-converter
-conversions in the ramp and 30 in the droop bench at each corner, each 17
-to 20 s of one thread, beside the vtc and tdc benches with their 30
+and `signoff run` on both configurations) took 2164 s (36.1 minutes) on 8 cores for
+commit a08e984. The converter's sign-off runs about 140 whole-converter
+conversions in the ramp and 30 in the droop bench at each corner, each 16
+to 18 s of one thread, beside the vtc and tdc benches with their 30
 mismatch samples. The OpenROAD flow takes about 4 minutes before the
 converter's sign-off can start, and the drawn core's sign-off runs beside
 it. `make ramp` alone takes about 15 minutes on an idle machine.
