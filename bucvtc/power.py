@@ -10,18 +10,18 @@ import numpy as np
 from bucvtc import blocks, converter, measure, spicerun
 
 RAIL_LOW, RAIL_HIGH = 1.55, 1.95      # V
-PARTS    = 2
+PARTS     = 2
 DISCARDED = 2                         # conversions a part, from reset
-MEASURED = 6                          # conversions a part, after the discarded ones
-BLOCKS   = ("divider_mw", "vtc_core_mw", "tdc_mw", "logic_mw", "clock_mw", "rail_mw", "total_mw")
-BITS     = ("c4", "c3", "c2", "c1", "c0")
+MEASURED  = 6                         # conversions a part, after the discarded ones
+BLOCKS    = ("divider_mw", "vtc_core_mw", "tdc_mw", "logic_mw", "clock_mw", "rail_mw", "total_mw")
+BITS      = ("c4", "c3", "c2", "c1", "c0")
 
 # The kit-cell logic makes one conversion cost over a minute of one thread,
 # so the ramp runs as parts side by side. Each part holds about 5 GB, so
-# two parts run beside the other benches, not more. Each part starts from reset. Its
-# second conversion is discarded as well, because the code register then
-# takes its first code over from the reset word, which a steady ramp never
-# toggles.
+# two parts run beside the other benches, not more. Each part starts from
+# reset. Its second conversion is discarded as well, because the code
+# register then takes its first code over from the reset word, which a
+# steady ramp never toggles.
 NOMINAL = {
     "rail":  "VSNS  vsns0  0  PWL(0 1.55 11n 1.55 101n 1.95 120n 1.95)",
     "tran":  ".tran 20p 117n",
