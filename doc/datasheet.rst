@@ -78,10 +78,13 @@ the following table.
      - asynchronous active-low reset; sets TRIM to its reset word, 48
    * - CAL_START
      - in
-     - a rising edge starts a trim search
+     - a rising edge starts a trim search; after power-up it may rise no
+       sooner than 2 us after VDD and VREF reach their levels, and it rises
+       again after VDD has moved (Section 12)
    * - CODE[4:0]
      - out
-     - conversion result, valid one period after its sampling edge
+     - conversion result, valid one period after its sampling edge, from
+       the end of the first search after power-up (Section 12)
    * - OVER
      - out
      - tap 32 of the thermometer, high when the rail is above range
@@ -526,6 +529,39 @@ count comes from the divider step bench at high R and C with the rail at
 The ramp bench runs the search twice side by side at every corner, with the
 rail at 1.55 and at 1.95 V. In the CI run both searches found the same word
 at every corner (40 at tt, 7 at ss_cold and 50 at ff_hot), none at 0 or 63.
+
+After power-up, CAL_START may rise, and CODE may be used, no sooner than
+2 us after VDD and VREF have reached their levels. The bias taps VNB and
+VPB, which set the delay of every TDC stage and of the delta line, charge
+through the bias string, and a search that starts before they have settled
+finds a word for bias levels that the converter no longer has once they
+settle.
+
+The wait is an estimate from the cells and the kit's models, since every
+bench starts from a DC operating point and none from power-up. Each tap
+charges its 1 pF MIM, 90 fF of wire estimates and the gates of the starving
+fingers on it: 154 nfet_01v8 1/1 um on VNB (the line's 25 stage_n and four
+in the delta line) and 384 pfet_01v8_lvt 1/0.5 um on VPB (the line's 24
+stage_p), at most 1.36 and 1.57 pF at the gate oxide's capacitance. A unit
+of the string is 2.60 kohm at tt and 2.93 kohm at high R and 0 C, and the
+MIM 1.02 and 1.14 pF (the kit's res_high_po and cap_mim_m3_1 models, one
+device each in an operating point and an AC point). Solved as two nodes on
+the string, the slower of the two taps' modes has a time constant of 106 ns
+at tt and 125 ns at ss_cold. At ss_cold, where the TDC's PMOS has its least
+overdrive, the kit device bench (``signoff sim`` of the kit bench at
+ss_cold, commit 2bf202a: threshold 0.49 V, 18.3 uA/um at VPS and 7.5 uA/um
+at VPB, fitted with a power law in the overdrive) gives a stage_p delay that
+changes by 0.53 % per mV of VPB. The edge of code 31 crosses 23 stage_p of
+1.15 LSB each (81.9 ps LSB, stage_p 25 ps slower than stage_n), so 0.7 mV on
+VPB moves it by 0.1 LSB; the NMOS fingers on VNB change their delay by less
+than half as much per mV. Both taps come within 0.7 mV of their levels
+0.79 us after the supplies rise at tt and 0.93 us at ss_cold, and 2 us holds
+that with twice the estimated tap capacitance (1.86 us).
+
+The searched word holds for the sensor supply at which the search ran. The
+starving PMOS of the VTC and of the TDC take their overdrive from VDD, so
+at a held word the code follows VDD, and the search is repeated after VDD
+has moved.
 
 13. Layout
 ==========

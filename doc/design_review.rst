@@ -254,3 +254,9 @@ covers it.
      - minor
      - The logic inverts no tap.
      - logic tests in tests/test_control.py; ramp
+   * - P6
+     - The datasheet named no wait after power-up before a search, nor that
+       the word holds only at the searched supply.
+     - serious
+     - Datasheet Section 12 gives both.
+     - bias tap time constants and sensitivity (Section 12)
