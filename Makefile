@@ -83,7 +83,7 @@ signoff-bucvtc: rtl logic
 # ---- main job: the rail ramp at tt -------------------------------------------
 # signoff sim exits non-zero on a missed row, so its status is reported and
 # the plot is still made. Progress is followed in the bench's own log.
-ramp: setup rtl
+ramp: setup rtl layout
 	rm -rf build/signoff/bucvtc.sim.ramp
 	mkdir -p build
 	@$(SIGNOFF) sim signoff/bucvtc.toml ramp --corner tt --samples 0 > build/ramp_sim.log 2>&1 & sim=$$!; \
@@ -95,7 +95,7 @@ ramp: setup rtl
 	$(PYTHON) scripts/plot_ramp.py $(RAMP)/ramp/ramp_codes.csv doc/ramp_tt.png
 
 # ---- longer sweeps, recorded by hand -------------------------------------------
-corners: setup rtl
+corners: setup rtl layout
 	for corner in tt ss_cold ff_hot; do \
 	  $(SIGNOFF) sim signoff/bucvtc.toml vtc --corner $$corner --samples 0; \
 	done
@@ -111,7 +111,7 @@ model-mismatch: setup rtl layout
 	$(PYTHON) scripts/model_records.py mismatch --samples 30 $(if $(RECORD_CORES),--cores $(RECORD_CORES))
 
 # Short block benches at the range crossings; results go to the design notes
-crossings: setup rtl
+crossings: setup rtl layout
 	bash scripts/crossings.sh
 
 clean:

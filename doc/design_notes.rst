@@ -1034,3 +1034,15 @@ measured conversions, each after two discarded ones. That run took 2164 s
 on 8 cores, no run was stopped, and the power bench read 1.43 mW (logic
 0.26 mW). Its two parts ended 1612 and 1902 s after the bench started.
 
+
+67. The main job found no drawn core on a fresh clone
+=====================================================
+
+``make ramp`` on a fresh clone of commit d3d5052 stopped before its first
+conversion: the ramp bench reads the drawn core's GDS, which no clone
+holds, and the target drew no layout, so every row read no value and the
+plot found no codes. CI never showed it, since ``make test`` draws the
+layout before any sign-off run. ``corners`` and ``crossings`` had the same
+gap. The three targets now depend on ``layout``, and a unit test dry-runs
+every target that runs a bench of the converter's configuration and checks
+that it draws each layout the configuration names.
