@@ -1034,7 +1034,6 @@ measured conversions, each after two discarded ones. That run took 2164 s
 on 8 cores, no run was stopped, and the power bench read 1.43 mW (logic
 0.26 mW). Its two parts ended 1612 and 1902 s after the bench started.
 
-
 67. The main job found no drawn core on a fresh clone
 =====================================================
 

@@ -6,8 +6,8 @@
 # dry run with -B lists every command that a fresh clone would run.
 
 import pathlib
-import re
 import subprocess
+import tomllib
 
 import pytest
 
@@ -18,7 +18,7 @@ BENCH_TARGETS = ["ramp", "corners", "crossings", "model-corners", "model-mismatc
 
 def layout_paths(text):
     """GDS paths that a configuration's [[cell]] entries name."""
-    paths = re.findall(r'^\s*layout\s*=\s*"([^"]+)"', text, flags=re.MULTILINE)
+    paths = [cell["layout"] for cell in tomllib.loads(text).get("cell", []) if "layout" in cell]
     if not paths:
         raise ValueError("the configuration names no layout")
     return paths
@@ -31,13 +31,19 @@ def dry_run(target):
 
 
 def test_layout_paths_reads_cells():
-    text = '[[cell]]\nname = "a"\nlayout = "build/gds/a.gds"\n[[cell]]\n  layout = "x/b.gds"\n'
+    text = ('[library]\nlayout = "build/gds/{cell}.gds"\n'
+            '[[cell]]\nname = "a"\nlayout = "build/gds/a.gds"\n[[cell]]\nname = "b"\nlayout = "x/b.gds"\n')
     assert layout_paths(text) == ["build/gds/a.gds", "x/b.gds"]
 
 
 def test_layout_paths_fails_without_layout():
     with pytest.raises(ValueError):
         layout_paths('[[cell]]\nname = "a"\n')
+
+
+def test_layout_paths_fails_on_garbled_configuration():
+    with pytest.raises(tomllib.TOMLDecodeError):
+        layout_paths('[[cell]\nlayout = "a.gds"\n')
 
 
 @pytest.mark.parametrize("target", BENCH_TARGETS)
